@@ -1,0 +1,57 @@
+* ring rail regulator
+.subckt rail_reg vdd vss vref pd hold vring
+
+* power-down inverter
+XMPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only
+XMNI pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only
+
+* OTA input pair
+XM1 mirror feedback tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low vgs, so the tail keeps 0.18 V at slow
+XM2 pass_gate vref tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM1
+
+* OTA mirror load
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keeps XM1 saturated at 1.3 V
+XM4 pass_gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
+
+* tail resistor, 5 R_u
+* The tail current is (vref - vgs) / 5 R_u, about 0.1 uA at typical, so the OTA needs no bias input.
+XRT1 tail tail1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, 400 kOhm
+XRT2 tail1 tail2 vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRT3 tail2 tail3 vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRT4 tail3 tail4 vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRT5 tail4 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
+XMT tail_switch pdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd switch, drop under 1 mV
+
+* raised tail while hold is high
+* hold shorts four of the five tail units, so the OTA slews the Miller capacitor about four times faster.
+* The capacitor on tail1 makes the tail current fall over about 0.3 us when hold falls. A step lets the mirror lag and kicks vring by 13 mV.
+XMH tail1 hold tail_switch vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge into the tail
+XCS tail1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF with 320 kOhm
+
+* pass device and its pd switch
+XMS pass_source pd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 3 uA, slow
+XMP vring pass_gate pass_source vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate sits 0.3 V above vss at slow, 3 uA
+XMG pass_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pass gate off in pd
+
+* Miller compensation
+XRZ pass_gate zero vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, zero near the output pole
+XCC zero vring sky130_fd_pr__cap_mim_m3_1 W=12 L=12.5 $ 0.3 pF
+
+* divider, 5 R_u tapped at 3/5
+XRD1 vring divider1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, as in the V-to-I converter
+XRD2 divider1 feedback vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRD3 feedback divider3 vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRD4 divider3 divider4 vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRD5 divider4 vss vss sky130_fd_pr__res_high_po W=0.35 L=401
+
+* rail capacitor
+XCR vring vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+
+* wire loads
+CW1 pass_gate vss 5f
+CW2 mirror vss 3f
+CW3 feedback vss 3f
+CW4 tail vss 3f
+CW5 pass_source vss 3f
+CW6 pdb vss 2f
+.ends rail_reg

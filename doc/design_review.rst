@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand from the kit's model files and Liberty and reported only faults that they could show. The long-channel thresholds behind R1 and R2 were confirmed with an operating point at tt, 27 C. Every finding was fixed in the plan before the first circuit was drawn.
+
+The table keeps each finding with the test or run of this project that covers it. A run named as a bench is `signoff sim signoff/ringclock.toml BENCH`, and every bench also runs in CI under `signoff run`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow, -20 C and 1.3 V a diode-connected pfet_01v8 reference (about 1.3 V), the follower (0.1 V) and R_set (0.6 V) need 2.0 V, so the reference current collapses and the ring stops.
+     - serious
+     - The reference pfet is not a diode. An amplifier in vtoi drives the gate line so the reference keeps 0.2 to 0.3 V, and the follower is a wide nfet_01v8_lvt in weak inversion. Each block keeps a headroom table at slow, -20 C, 1.3 V in the design notes.
+     - vtoi_start at slow, freq at 1.3 V, function at slow
+   * - R2
+     - A pfet_01v8 starve device needs 1.2 to 1.3 V of gate drive for 0.15 V of overdrive, so its bias copy on the 1.0 V rail would need a gate below ground.
+     - serious
+     - Every ring pfet (starve, inverter, bias copy) is pfet_01v8_lvt with a pfet_01v8 power-down switch in series. The rail stays at 1.0 V.
+     - function and freq at slow, qfg_tau at slow
+   * - R3
+     - With the pfet bias line near 0 V the pseudo-resistor replica needs its gate near -0.15 V, so it rests at 0 V and tau grows to about 50 us.
+     - serious
+     - With lvt starve devices the pfet bias line sits near 0.5 V, and the replica gate stays above 0.1 V at slow, -20 C.
+     - qfg_tau (tau_max_us) at slow
+   * - R4
+     - The rail regulator with only its output capacitor has 2 to 5 degrees of phase margin, since the pass-gate pole and the rail pole meet a loop gain of 1000 to 2400.
+     - serious
+     - A Miller capacitor of about 0.3 pF with a nulling resistor from the pass gate to the rail. The OTA tail is raised during wake-up so that it slews the Miller capacitor in time.
+     - rail_loop at the lightest and heaviest ring load, every corner
+   * - R5
+     - The trim DAC gate line sits at vdd after power-down and is pulled only by the reference current, so it takes 6 to 9 us to slew and clk_ok comes at 18 to 28 us, or the first gated period sees 93% of the DAC current.
+     - serious
+     - A start-up branch pulls the gate line with at least 5 uA until the reference conducts, and the gate-line amplifier then holds it. The DAC base is one device and the OTA tails use their own small mirror.
+     - vtoi_start (t_start_us, i_startup_na), wakeup (t_wake_us, first_period_error_pct)
+   * - R6
+     - The first 5-bit range of 1.82 ignored the MIM edge term and the threshold pair, so the slow corner needed 74.6 units against 69, and a DNL of 0.4 unit at code 0 missed by 1.84%.
+     - serious
+     - The DAC base is N0 = 34 units (range 1.91, step 2.9%). The node capacitance uses large MIM plates and thin-oxide gate capacitance, and DAC units match to 2.5% in pfet_01v8.
+     - trim, which prints the untrimmed frequency at code 14 and the landing code at each corner
+   * - R7
+     - A 0.1 V boost on 0.15 V of overdrive gives a boost gain of 1.8 to 2.8 that falls with temperature, moving f by +7.8% at -20 C and -7.1% at 85 C, the same way as the resistor. The plan had this sign wrong, and the ring switching current rises to 1.2 to 1.8 uA.
+     - serious
+     - A boost gain of 1.5 to 2 is the target. Its drift is balanced against the threshold term and carried by the model, and the current budget holds 1.8 uA of switching.
+     - freq at -20 and 85 C, current
+   * - R8
+     - A single pfet pseudo-resistor rectifies the gate swing, so its mean settles 33 to 82 mV off the bias line, the two edges of a stage differ 2 to 4 times and the node duty cycle moves to 53 to 56%.
+     - minor
+     - Back-to-back pfet_01v8 pseudo-resistors with source-tied wells.
+     - qfg_tau (gate_offset_mv), duty
+   * - R9
+     - The CPU plan counted 48 searches of 15 us, while about 60 searches of several transients of 20 us or more are needed, at an untimed cost for 400 to 600 devices.
+     - minor
+     - Searches interpolate on f = a (N0 + code) in 4 or 5 transients, runs are 20 to 25 us, and one whole-circuit transient is timed before the benches rely on it.
+     - `make` prints the time of its whole-circuit transient, and .ci/run prints the CI duration
+   * - R10
+     - The clock_gate cells leak 16 to 26 nA at 85 C against a budget line of 20 nA.
+     - minor
+     - The budget line is raised to 25 nA, for a total of 75 nA against 100 nA.
+     - pd_current
+   * - R11
+     - pfet_01v8_lvt devices have a threshold near 0.25 V at ff, 85 C and leak into the power-down current when their gates are only pulled to their sources.
+     - minor
+     - A pfet_01v8 or nfet_01v8 power-down switch is in series with every lvt branch.
+     - pd_current at fast

@@ -1,0 +1,1 @@
+"""Measurements, trim search and command benches of the ringclock macro."""

@@ -1,0 +1,110 @@
+"""Whole-circuit transients of the ringclock macro in ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("vtoi", "trim_dac", "rail_reg", "qfg_ring", "level_shifter", "clock_gate")
+PROBES = ("pd", "clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n", "xdut.hold")
+T_RELEASE = 1e-6
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or wrote no waveform."""
+
+
+def trim_bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+class Setup:
+    """Where the models and cells come from, and where runs are written."""
+
+    def __init__(self, folder, header, netlist, corner="tt"):
+        self.folder = Path(folder).resolve()
+        self.header = header
+        self.netlist = Path(netlist).resolve()
+        self.corner = corner
+        self.runs = 0
+
+    @classmethod
+    def from_signoff(cls):
+        """The setup that signoff gives a command bench, through its SIGNOFF_ variables."""
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return cls(os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""))
+
+    @classmethod
+    def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0):
+        """A setup from the kit's model library and the project's own files, for runs outside signoff."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+        header = "\n".join([
+            f".lib {kit}/libs.tech/combined/sky130.lib.spice {process}",
+            f".temp {temp}", f".param vdd={vdd}", ".param vref=0.6", ""])
+        cells = [f'.include "{ROOT}/circuit/{leaf}.spice"' for leaf in LEAVES]
+        cells.append(f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join(cells) + "\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        return cls(folder, header, netlist, process)
+
+    def header_at(self, vdd, temp):
+        """The header with the supply and temperature of this run in place of the corner's own."""
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", self.header)
+        text = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
+        if f".temp {temp}" not in text or f".param vdd={vdd}" not in text:
+            raise SimulationError("the header sets no .temp or .param vdd to replace")
+        return text
+
+    def run(self, label, vdd, temp, code, stop, pd_after=0, probes=PROBES, currents=("vdd",), step="10n"):
+        """One transient of the whole macro from an operating point in power-down; returns its waveforms."""
+        self.runs += 1
+        stem = f"{self.runs:02d}_{label}"
+        (self.folder / f"{stem}.header.spice").write_text(self.header_at(vdd, temp))
+        top = re.sub(r"(?im)^\.include .*$", "", (ROOT / "circuit" / "ringclock.spice").read_text())
+        (self.folder / "ringclock_top.spice").write_text(top)
+        sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+        (self.folder / "seq_cosim.spice").write_text(sequencer)
+        vectors = [f"v({name})" for name in probes] + [f"i({name})" for name in currents]
+        parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after}
+        deck = [
+            f"* ringclock {label}, code {code}, {vdd} V, {temp} C",
+            f'.include "{stem}.header.spice"',
+            f'.include "{self.netlist}"',
+            '.include "ringclock_top.spice"',
+            '.include "seq_cosim.spice"',
+            " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
+            f'.include "{ROOT}/bench/ringclock_tb.spice"',
+            ".save " + " ".join(vectors),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            f"tran {step} {stop:.6g}",
+            f"wrdata {stem}.dat " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]
+        (self.folder / f"{stem}.sp").write_text("\n".join(deck) + "\n")
+        log = self.folder / f"{stem}.log"
+        environment = dict(os.environ)
+        environment.setdefault("SPICE_USERINIT_DIR", str(self.folder))
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=1800)
+        text = log.read_text(errors="replace")
+        problems = [line.strip() for line in text.splitlines()
+                    if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted)", line)]
+        if done.returncode != 0 or problems:
+            raise SimulationError(f"ngspice failed in {log}: {problems[0] if problems else f'exit code {done.returncode}'}")
+        return read_wrdata(self.folder / f"{stem}.dat")
