@@ -9,7 +9,7 @@ from .waveform import WaveformError
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
-TRIM_STOP = 20e-6
+TRIM_STOP = 15e-6
 RUN_STOP = 25e-6
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6

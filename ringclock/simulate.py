@@ -86,6 +86,8 @@ class Setup:
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{ROOT}/bench/ringclock_tb.spice"',
             ".save " + " ".join(vectors),
+            "* Trapezoidal ringing on the clock gate's floating latch nodes flipped the latch in a long step",
+            ".option method=gear",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -1,0 +1,66 @@
+niptag_ringclock datasheet
+==========================
+
+niptag_ringclock is a 2.00 MHz clock macro for passive UHF RFID sensor tags on SKY130. It runs from the tag's rectified and limited supply, powers down fully between reader commands, and wakes into a counted, glitch-free clock. A five-stage current-starved ring runs from a regulated 1.0 V rail. Its current is set by a V-to-I converter from the tag's 0.6 V bandgap reference and a res_high_po resistor, and scaled by a 5-bit trim DAC. The ring rail is the same reference multiplied by a divider of the same unit resistor, so the reference voltage and the supply cancel from the frequency, which is set by resistance and capacitance alone.
+
+Every starving gate of the ring is quasi-floating. It is coupled through a MIM capacitor from the node that drives its stage and rests at its bias line through a pseudo-resistor, so each starving device is boosted during its own edge and idles at low bias between edges.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.3 to 1.9 V
+     - rectified, limited tag supply
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vref
+     - input
+     - 0.6 V
+     - bandgap reference, gate load only
+   * - pd
+     - input
+     - vdd logic
+     - power-down, active high, asynchronous
+   * - trim4 to trim0
+     - input
+     - vdd logic
+     - static binary trim code, trim4 the most significant bit; a higher code gives a higher frequency
+   * - clk_out
+     - output
+     - vdd logic
+     - gated clock, low during pd and until clk_ok
+   * - clk_ok
+     - output
+     - vdd logic
+     - high from the 16th ring cycle after pd is released until pd is asserted again
+
+Operation
+---------
+
+While pd is high every branch is open, the ring rail is discharged, the QFG gates are preset to their bias lines, clk_out and clk_ok are low and the sequencer is unpowered behind its header switch. pd must stay high while vdd ramps up.
+
+When pd falls, the V-to-I converter and the rail regulator start, and the sequencer's reset is held for a few hundred nanoseconds while its rail settles. The sequencer then counts rising edges of the ring clock. At the 4th edge it releases the QFG presets, and at the 16th it raises clk_ok and enables the clock gate. The gate passes the enable only while the ring clock is low, so the first pulse on clk_out is a whole high phase.
+
+Asserting pd while clk_out is high ends that pulse early. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
+
+Trim procedure
+--------------
+
+The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag. The frequency is close to proportional to N0 + code with N0 = 34, so two measurements fix the code.
+
+1. Set the code to 14, release pd, wait for clk_ok, and measure the clk_out frequency f14 over at least 5 us.
+2. Set the code to 30 and measure f30 in the same way.
+3. Fit the line f = a (b + code) through both points and take the code c nearest to 2.00 MHz on it, limited to 0 to 31.
+4. Measure at c - 1, c and c + 1, and keep the code whose frequency is nearest 2.00 MHz.
+
+The search takes four or five measurements. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
