@@ -49,6 +49,8 @@ echo idac_ua = $&idac_ua
 let tau_min = 1
 let tau_max = 0
 let offset_max = 0
+let swing_min = 1
+let swing_max = 0
 foreach gate x1.gn x2.gn x3.gn x4.gn x5.gn
   let diff = v(xdut.$gate) - v(idac)
   meas tran offset avg diff from=$&tpre1 to=$&tpre2
@@ -56,7 +58,14 @@ foreach gate x1.gn x2.gn x3.gn x4.gn x5.gn
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
   let tau = delta / ln((m0 - m1) / (m1 - m2))
-  echo gate $gate tau_us $&tau offset $&offset
+  meas tran swing pp v(xdut.$gate) from=$&tpre1 to=$&tpre2
+  echo gate $gate tau_us $&tau offset $&offset swing $&swing
+  if swing < swing_min
+    let swing_min = swing
+  end
+  if swing > swing_max
+    let swing_max = swing
+  end
   if tau < tau_min
     let tau_min = tau
   end
@@ -75,7 +84,14 @@ foreach gate x1.gp x2.gp x3.gp x4.gp x5.gp
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
   let tau = delta / ln((m0 - m1) / (m1 - m2))
-  echo gate $gate tau_us $&tau offset $&offset
+  meas tran swing pp v(xdut.$gate) from=$&tpre1 to=$&tpre2
+  echo gate $gate tau_us $&tau offset $&offset swing $&swing
+  if swing < swing_min
+    let swing_min = swing
+  end
+  if swing > swing_max
+    let swing_max = swing
+  end
   if tau < tau_min
     let tau_min = tau
   end
@@ -93,5 +109,9 @@ let gate_offset_mv = offset_max * 1e3
 echo tau_min_us = $&tau_min_us
 echo tau_max_us = $&tau_max_us
 echo gate_offset_mv = $&gate_offset_mv
+let gate_swing_min_mv = swing_min * 1e3
+let gate_swing_max_mv = swing_max * 1e3
+echo gate_swing_min_mv = $&gate_swing_min_mv
+echo gate_swing_max_mv = $&gate_swing_max_mv
 .endc
 .end

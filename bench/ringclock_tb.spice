@@ -8,7 +8,7 @@ Vref_source vref_source 0 {vref}
 Rref_source vref_source vref 100k
 
 * Control pins through kit buffers
-Vpd_source pd_source 0 PWL(0 {vdd} {t_release} {vdd} {t_release + 10n} {vdd * pd_after})
+Vpd_source pd_source 0 PWL(0 {vdd} {t_release} {vdd} {t_release + 10n} {vdd * pd_after} {t_assert} {vdd * pd_after} {t_assert + 10n} {vdd})
 Xpd_driver pd_source 0 0 vbench vbench pd sky130_fd_sc_hd__buf_1
 Vtrim4_source trim4_source 0 {vdd * trim_bit4}
 Vtrim3_source trim3_source 0 {vdd * trim_bit3}

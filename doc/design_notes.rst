@@ -81,8 +81,16 @@ V-to-I supply dependence from the reference drop
 Gate-line loop unstable
    With the source follower alone the gate-line loop had a margin of -7 degrees. A feed-forward MIM capacitor from the reference drain to the gate line makes the reference pfet act as a diode at high frequency.
 
-Slow V-to-I start-up at high codes
-   The start-up kick pulls the gate line far below its final value, helped by a boosted sink while the OTA is saturated. The reference drain is then pushed above vdd through the feed-forward capacitor and recovers slowly, so idac at code 31 takes 6.7 us to settle at typical against 5 us.
+Slow V-to-I start-up at high codes (open)
+   The start-up kick pulls the gate line to about 0.1 V and ends only once the reference drain has charged the 1.57 pF feed-forward capacitor to about 0.5 V. The reference then dumps about 18 uA into its drain, which rises to 2.08 V, and the gate-line follower lifts the gate line to 1.22 V, past its final 0.62 V. The follower then cuts off and the capacitor is recharged by a few hundred nanoamperes, so idac at code 31 settles within 1% in 6.72 us at typical and 5.95 us at slow against 5 us. Code 0 settles in 4.05 us. The row stays in signoff/pending.
+
+   A second attempt clamped the reference drain to vdd in power-down, added a release detector (a replica of the reference fingers on the gate line) and pulled the OTA bias up during the kick. It reached 4.72 us at typical and 3.10 us at fast, but 8.29 us at slow, and its latching detector gave the converter a second DC state in which the loop bench's operating point landed. It was not taken. A fix needs a start-up circuit with one DC solution and a faster set-point slew at slow.
+
+Slow OTA bias at pd release
+   The bias line of the OTA tail and the gate-line sink is charged only by the 25 nA bias copy, so it comes up about 1.3 us after pd release at typical. Until then the set-point OTA has no tail and the gate line has no sink.
+
+Set-point OTA wind-up at slow
+   When the reference drain dips, the follower goes into triode and the OTA drives the follower gate past its final value, then slews back at its 48 nA tail into about 0.45 pF. At ss and 1.3 V the start-up branch lifts the follower gate only to about 0.66 V, so the OTA slews the rest at about 50 mV/us. This keeps the slow corner above 5 us in every variant tried so far.
 
 False current drift under trapezoidal integration
    After a gate step the terminal current of an L = 11 um pfet drifted with a time constant of about 3 us while its channel current stayed constant. The drift is an artefact of trapezoidal integration and disappears with Gear, so the V-to-I start-up bench sets method=gear. A whole-circuit transient at code 13 gave 1.9801 MHz with trapezoidal integration and 1.9830 MHz with Gear, so the frequency benches keep the default.
@@ -123,8 +131,5 @@ Sequencer reset released too early
 Sequencer model missed its reset
    The d_cosim model of the sequencer never saw a reset while rst_n sat low from time zero, because its flip-flops only react to an edge, and hold stayed low through the whole run. The cosimulation wrapper now takes a 3 ns power-up pulse that gives the model its reset edge, and hold leaves the model as its complement, because a bridge shows an output only after it changes.
 
-Clock gate latch flipped under trapezoidal integration
-   The first wake-up runs at typical showed a 7 ns runt on clk_out 240 ns after clk_ok, while clk_raw was high and the dlclkp_1 latch should have been opaque. The enable edge had coupled a floating node of the latch above the rail, trapezoidal integration rang on the latch's internal nodes, and a 3 ns step later Newton settled on the other state of the latch. With Gear integration the same run has no runt and a first gated period of 491 ns, so every whole-circuit transient uses method=gear.
-
-Clock gate enable moved while the latch was opaque
-   Even with Gear the runt came back in a run at code 13, 6 ns before clk_raw fell, and it went away only at reltol=1e-4. The enable rose just after the 16th rising edge, while the dlclkp_1 latch was opaque, and coupled an isolated node of the latch 0.2 V above the rail, where the solver later lost the latch state. The sequencer now raises clk_en on the falling edge after clk_ok, while the latch is transparent, so no latch node floats. The first gated pulse is still the whole high phase of the 17th cycle.
+Clock gate latch flipped by the solver
+   The first whole-circuit runs showed runts and missing pulses on clk_out: a 7 ns pulse 240 ns after clk_ok at typical and -20 C, and at fast, 1.9 V and 27 C pulses that came before clk_en rose or went missing. The dlclkp_1 alone passed a clean clock at the same corner. In the whole circuit the solver stepped across a level-shifter edge in one long step and settled with the gate's latch in its other state, even with the sequencer replaced by ideal sources. ngspice's default charge tolerance of 10 fC lets the timestep control ignore the femtofarad internal nodes of the standard cells, so the latch could flip without a rejected step. With a maximum step of 2 ns a pulse was still lost, with trtol=1 a runt remained, and with chgtol=1e-16 every clk_raw edge reached clk_out. Every whole-circuit transient therefore runs with Gear integration and chgtol=1e-16, which also removes the trapezoidal ringing seen on the latch nodes.

@@ -4,13 +4,14 @@ import os
 import sys
 
 from . import measure, trim
-from .simulate import T_RELEASE, Setup, SimulationError
+from .simulate import PROBES, T_RELEASE, Setup, SimulationError
 from .waveform import WaveformError
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
 TRIM_STOP = 15e-6
 RUN_STOP = 25e-6
+T_ASSERT = 22e-6
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
 
@@ -68,10 +69,10 @@ def bench_freq(setup):
     figure("trim_code", code)
 
 
-def wake_run(setup):
+def wake_run(setup, **options):
     code = trimmed(setup).code
     vdd, temp = point()
-    return setup.run("wake", vdd, temp, code, RUN_STOP), vdd, code
+    return setup.run("wake", vdd, temp, code, RUN_STOP, **options), vdd, code
 
 
 def bench_function(setup):
@@ -83,15 +84,28 @@ def bench_function(setup):
 
 
 def bench_wakeup(setup):
-    wave, vdd, code = wake_run(setup)
+    wave, vdd, code = wake_run(setup, t_assert=T_ASSERT, probes=PROBES + ("xdut.osc",))
     half = vdd / 2
     wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
     release = measure.release_time(wave.time, wave["pd"], half)
     period = measure.first_gated_period(wave.time, wave["clk_out"], half, release + wake)
     figure("t_wake_us", wake * 1e6)
     figure("first_period_error_pct", measure.error_pct(1 / period))
-    figure("runt_count", measure.runt_count(wave.time, wave["clk_out"], vdd, start=release))
     figure("trim_code", code)
+
+    # Count runts up to the second pd, which may cut a pulse short by design
+    asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
+    if len(asserted) == 0:
+        raise measure.MeasureError("pd is never asserted again")
+    figure("runt_count", measure.runt_count(wave.time, wave["clk_out"], vdd, start=release, stop=asserted[0]))
+
+    # Check that the ring stops and clk_ok falls once pd is asserted
+    dropped = measure.crossings(wave.time, wave["clk_ok"], half, -1, start=asserted[0])
+    if len(dropped) == 0:
+        raise measure.MeasureError("clk_ok stays high after pd is asserted")
+    figure("t_ok_low_ns", (dropped[0] - asserted[0]) * 1e9)
+    late = measure.crossings(wave.time, wave["xdut.osc"], 0.5, +1, start=asserted[0] + 0.2e-6)
+    figure("ring_edges_after_pd", len(late))
 
 
 def _whole_periods(wave, vdd):

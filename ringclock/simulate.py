@@ -66,8 +66,12 @@ class Setup:
             raise SimulationError("the header sets no .temp or .param vdd to replace")
         return text
 
-    def run(self, label, vdd, temp, code, stop, pd_after=0, probes=PROBES, currents=("vdd",), step="10n"):
-        """One transient of the whole macro from an operating point in power-down; returns its waveforms."""
+    def run(self, label, vdd, temp, code, stop, pd_after=0, t_assert=1.0, probes=PROBES, currents=("vdd",), step="10n"):
+        """One transient of the whole macro from an operating point in power-down; returns its waveforms.
+
+        Gear integration and a charge tolerance well below the default 10 fC keep the solver from stepping over
+        the femtofarad latch nodes of the clock gate, which flipped in single long steps at the default tolerance.
+        """
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
         (self.folder / f"{stem}.header.spice").write_text(self.header_at(vdd, temp))
@@ -76,7 +80,7 @@ class Setup:
         sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
         (self.folder / "seq_cosim.spice").write_text(sequencer)
         vectors = [f"v({name})" for name in probes] + [f"i({name})" for name in currents]
-        parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after}
+        parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after, "t_assert": t_assert}
         deck = [
             f"* ringclock {label}, code {code}, {vdd} V, {temp} C",
             f'.include "{stem}.header.spice"',
@@ -86,8 +90,7 @@ class Setup:
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{ROOT}/bench/ringclock_tb.spice"',
             ".save " + " ".join(vectors),
-            "* Trapezoidal ringing on the clock gate's floating latch nodes flipped the latch in a long step",
-            ".option method=gear",
+            ".option method=gear chgtol=1e-16",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -24,29 +24,20 @@ module ringclock_seq #(
     end
   end
 
-  // Release the QFG presets, then report the clock good
+  // Release the QFG presets, then open the clock
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold   <= 1'b1;
+      clk_en <= 1'b0;
       clk_ok <= 1'b0;
     end else begin
       if (count == WIDTH'(HOLD_CYCLES - 1)) begin
         hold <= 1'b0;
       end
       if (count == WIDTH'(OK_CYCLES - 1)) begin
+        clk_en <= 1'b1;
         clk_ok <= 1'b1;
       end
-    end
-  end
-
-  // Open the clock gate in the low phase
-  // The enable moves while the gate's latch is transparent, half a cycle
-  // after clk_ok, so the first gated pulse is still the next whole high phase.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      clk_en <= 1'b0;
-    end else begin
-      clk_en <= clk_ok;
     end
   end
 
