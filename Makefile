@@ -5,7 +5,7 @@ COSIM := build/cosim/seq_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main cosim test pytest signoff pending cases clean
+.PHONY: all main cosim test pytest signoff pending cases plots clean
 
 all: main
 
@@ -13,6 +13,10 @@ main: cosim
 	$(PYTHON) -m ringclock.main --plot build/wakeup_tt.png
 
 cosim: $(COSIM)
+
+# The committed plot of the datasheet comes from the same run as the main job
+plots: cosim
+	$(PYTHON) -m ringclock.main --plot doc/wakeup_tt.png
 
 # vlnggen names its library after a .v source, so the .sv build is renamed
 $(COSIM): rtl/ringclock_seq.sv bench/seq_cosim.sv

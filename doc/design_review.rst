@@ -38,7 +38,7 @@ The table keeps each finding with the test or run of this project that covers it
      - The trim DAC gate line sits at vdd after power-down and is pulled only by the reference current, so it takes 6 to 9 us to slew and clk_ok comes at 18 to 28 us, or the first gated period sees 93% of the DAC current.
      - serious
      - A start-up branch pulls the gate line with at least 5 uA until the reference conducts, and the gate-line amplifier then holds it. The DAC base is one device and the OTA tails use their own small mirror.
-     - vtoi_start (t_start_us, i_startup_na), wakeup (t_wake_us, first_period_error_pct)
+     - vtoi_start (t_start_us, i_startup_na), wakeup (t_wake_us, first_period_error_pct). vtoi_startup is still missed at code 31 and stands in signoff/pending.
    * - R6
      - The first 5-bit range of 1.82 ignored the MIM edge term and the threshold pair, so the slow corner needed 74.6 units against 69, and a DNL of 0.4 unit at code 0 missed by 1.84%.
      - serious
@@ -52,7 +52,7 @@ The table keeps each finding with the test or run of this project that covers it
    * - R8
      - A single pfet pseudo-resistor rectifies the gate swing, so its mean settles 33 to 82 mV off the bias line, the two edges of a stage differ 2 to 4 times and the node duty cycle moves to 53 to 56%.
      - minor
-     - Back-to-back pfet_01v8 pseudo-resistors with source-tied wells.
+     - Back-to-back pseudo-resistors with source-tied wells. A pfet_01v8 pair can't be biased at slow and -20 C, so the first cut uses lvt pairs (see the design notes and signoff/pending).
      - qfg_tau (gate_offset_mv), duty
    * - R9
      - The CPU plan counted 48 searches of 15 us, while about 60 searches of several transients of 20 us or more are needed, at an untimed cost for 400 to 600 devices.
