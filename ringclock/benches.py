@@ -108,7 +108,8 @@ def bench_wakeup(setup):
     figure("ring_edges_after_pd", len(late))
 
 
-def _whole_periods(wave, vdd):
+def whole_periods(wave, vdd):
+    """The first and last clk_out rising edges after clk_ok, which bound whole periods."""
     half = vdd / 2
     ready = measure.crossings(wave.time, wave["clk_ok"], half, +1)
     if len(ready) == 0:
@@ -121,14 +122,14 @@ def _whole_periods(wave, vdd):
 
 def bench_current(setup):
     wave, vdd, code = wake_run(setup)
-    start, stop = _whole_periods(wave, vdd)
+    start, stop = whole_periods(wave, vdd)
     figure("i_run_ua", -measure.average(wave.time, wave["i(vdd)"], start, stop) * 1e6)
     figure("trim_code", code)
 
 
 def bench_duty(setup):
     wave, vdd, code = wake_run(setup)
-    start, stop = _whole_periods(wave, vdd)
+    start, stop = whole_periods(wave, vdd)
     figure("duty_pct", measure.duty_cycle(wave.time, wave["clk_out"], vdd / 2, start, stop))
     figure("trim_code", code)
 

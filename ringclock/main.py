@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import measure
-from .benches import RUN_STOP, TRIM_TEMP, TRIM_VDD, steady_frequency, trimmed
+from .benches import RUN_STOP, TRIM_TEMP, TRIM_VDD, steady_frequency, trimmed, whole_periods
 from .simulate import ROOT, Setup
 
 
@@ -47,9 +47,8 @@ def main(argv=None):
     half = TRIM_VDD / 2
     wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
     frequency = steady_frequency(wave, TRIM_VDD)
-    ready = measure.crossings(wave.time, wave["clk_ok"], half, +1)[0]
-    edges = measure.crossings(wave.time, wave["clk_out"], half, +1, start=ready + 0.3e-6)
-    current = -measure.average(wave.time, wave["i(vdd)"], edges[0], edges[-1])
+    start, stop = whole_periods(wave, TRIM_VDD)
+    current = -measure.average(wave.time, wave["i(vdd)"], start, stop)
 
     print(f"trim code        {code}")
     print(f"clk_out          {frequency / 1e6:.4f} MHz ({measure.error_pct(frequency):.2f}% from 2.00 MHz)")
