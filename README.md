@@ -18,9 +18,37 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of the `signoff run signoff/ringclock.toml` named below it, on the schematic of every block (no block is drawn yet). Rows marked pending are in signoff/pending with their reasons.
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-21, `bash .ci/run` on a clean clone with an empty HOME, which took 3285 s on 8 cores and ended SIGNOFF OPEN. Every figure comes from the schematic of every block, because no block is drawn yet, so the rows that name the extracted core are met only on the schematic. vtoi_startup is missed at code 31, and the rows that are not measured wait for the Verilog-A model and the sequencer's flow. Each of these stands in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 | 6.194 | % | fast temp=85 vdd=1.3 | 0.05689 | 6.194 | met on the schematic |
+| Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.186 | % | fast temp=27 vdd=1.6 sample 2 | 0.072288 | 1.186 | met on the schematic |
+| Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 3.8966 | uA | tt | 3.8966 | 3.8966 | met on the schematic |
+| Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 7.7757 | nA | fast temp=85 vdd=1.9 | 0.55073 | 7.7757 | met on the schematic |
+| Time from pd release to clk_ok, on transistors | at most 20 | 9.67 | us | tt temp=85 | 7.8098 | 9.67 | met on the schematic |
+| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 4.6039 | % | tt temp=85 | 0.50194 | 4.6039 | met on the schematic |
+| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
+| clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 48.217 | % | fast | 48.217 | 50.101 | met on the schematic |
+| Shortest time constant of the ten QFG starving gates | at least 0.5 | 0.81758 | us | fast | 0.81758 | 1.6025 | met on the schematic |
+| Longest time constant of the ten QFG starving gates | at most 5 | 2.1607 | us | slow | 1.4437 | 2.1607 | met on the schematic |
+| Whole circuit with its sequencer wakes and gives clk_out within the 8% band, trimmed code, typical corner | at least 1.84, at most 2.16 | 1.9834 | MHz | tt | 1.9834 | 1.9834 | met on the schematic |
+| Ring cycles counted before clk_ok rises, whole circuit with its sequencer | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
+| Phase margin of the V-to-I converter loop | at least 45 | 50.657 | deg | fast | 50.657 | 76.693 | met on the schematic |
+| Phase margin of the ring rail regulator loop, at its lightest and heaviest ring load | at least 45 | 59.948 | deg | fast | 59.948 | 89.671 | met on the schematic |
+| V-to-I current within 1% of its final value after pd release, from an all-zero state | at most 5 | 6.718 | us | tt | 3.2254 | 6.718 | missed on the schematic |
+| Current left in the start-up branch once the V-to-I converter is biased | at most 5 | 0.016163 | nA | fast | 0.00063455 | 0.016163 | met on the schematic |
+| Verilog-A model frequency against the transistor circuit, same corner | at most 2 |  | % |  |  |  | not measured |
+| Self-checking sequencer bench around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
+| Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the sequencer in the sky130_fd_sc_hd flow | at most 0 |  |  |  |  |  | not measured |
+| Antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
+| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Period jitter, rms, an estimate from .noise | at most 0.3 |  | % |  |  |  | not measured (stretch) |
+
+The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.539 MHz (slow, worst mismatch sample) to 2.533 MHz (fast), a ratio of 1.65 against the DAC range of 1.91, and the trim search lands on codes 4 to 30. While the ring runs, the ten QFG gates swing 81 to 113 mV peak to peak about their bias lines (qfg_tau), and their means sit 13 to 33 mV off those lines. When pd is asserted again 22 us into the wake-up run, clk_ok falls within 13 ns and the ring makes no further edge at any corner (wakeup).
 
 ## Ports
 
