@@ -29,13 +29,17 @@ def point():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
-def steady_frequency(wave, vdd):
-    """clk_out frequency from just after clk_ok to the end of the run."""
-    half = vdd / 2
-    ready = measure.crossings(wave.time, wave["clk_ok"], half, +1)
+def settled(wave, vdd):
+    """The time, just after clk_ok rises, from which clk_out is measured."""
+    ready = measure.crossings(wave.time, wave["clk_ok"], vdd / 2, +1)
     if len(ready) == 0:
         raise measure.MeasureError("clk_ok never rises")
-    return measure.frequency(wave.time, wave["clk_out"], half, start=ready[0] + SETTLE)
+    return ready[0] + SETTLE
+
+
+def steady_frequency(wave, vdd):
+    """clk_out frequency from just after clk_ok to the end of the run."""
+    return measure.frequency(wave.time, wave["clk_out"], vdd / 2, start=settled(wave, vdd))
 
 
 def trimmed(setup):
@@ -110,11 +114,7 @@ def bench_wakeup(setup):
 
 def whole_periods(wave, vdd):
     """The first and last clk_out rising edges after clk_ok, which bound whole periods."""
-    half = vdd / 2
-    ready = measure.crossings(wave.time, wave["clk_ok"], half, +1)
-    if len(ready) == 0:
-        raise measure.MeasureError("clk_ok never rises")
-    edges = measure.crossings(wave.time, wave["clk_out"], half, +1, start=ready[0] + SETTLE)
+    edges = measure.crossings(wave.time, wave["clk_out"], vdd / 2, +1, start=settled(wave, vdd))
     if len(edges) < 3:
         raise measure.MeasureError(f"{len(edges)} clk_out edges after clk_ok; two whole periods are needed")
     return edges[0], edges[-1]
