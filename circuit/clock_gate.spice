@@ -26,7 +26,10 @@ Xgate clk_raw clk_en vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
 
 * Output drivers
 Xclk_driver gclk vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_2
-Xok_driver ok_iso vss vss vdd vdd clk_ok sky130_fd_sc_hd__buf_1
+
+* clk_ok falls straight from pd, ahead of any clk_out edge that pd causes,
+* and the isolation then holds it low until the sequencer counts again.
+Xok_driver pd ok_iso vss vss vdd vdd clk_ok sky130_fd_sc_hd__and2b_1
 
 * Wire loads
 Cw_ramp ramp vss 2f

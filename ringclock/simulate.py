@@ -69,8 +69,7 @@ class Setup:
     def run(self, label, vdd, temp, code, stop, pd_after=0, t_assert=1.0, probes=PROBES, currents=("vdd",), step="10n"):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
-        Gear integration and a charge tolerance well below the default 10 fC keep the solver from stepping over
-        the femtofarad latch nodes of the clock gate, which flipped in single long steps at the default tolerance.
+        Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes.
         """
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
@@ -90,7 +89,7 @@ class Setup:
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{ROOT}/bench/ringclock_tb.spice"',
             ".save " + " ".join(vectors),
-            ".option method=gear chgtol=1e-16",
+            ".option method=gear",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

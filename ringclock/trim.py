@@ -27,7 +27,8 @@ def search(measure, target=TARGET_HZ, first=(14, 30), codes=CODES):
     """The code whose measured frequency lies nearest the target.
 
     measure(code) returns a frequency. Two codes fix the line f = a (N0 + code), and the code that the line
-    puts at the target is measured with both neighbours.
+    puts at the target is measured. Its neighbour on the target's side is measured too, but only where the
+    landing code misses the target by more than half a step of the line.
     """
     lowest, highest = min(codes), max(codes)
     measured = {}
@@ -40,16 +41,22 @@ def search(measure, target=TARGET_HZ, first=(14, 30), codes=CODES):
             measured[code] = value
         return measured[code]
 
+    # Fit the line through two codes
     low, high = sorted(first)
     if low == high:
         raise TrimError("the search needs two different first codes")
     slope = (frequency(high) - frequency(low)) / (high - low)
     if slope <= 0:
         raise TrimError(f"the frequency does not rise with the code ({measured[low]:.5g} Hz at {low}, {measured[high]:.5g} Hz at {high})")
+
+    # Measure the landing code, and its neighbour where the landing misses by more than half a step
     offset = frequency(low) / slope - low
     landing = min(max(round(target / slope - offset), lowest), highest)
-    for code in (landing - 1, landing, landing + 1):
-        if lowest <= code <= highest:
-            frequency(code)
+    miss = frequency(landing) - target
+    if abs(miss) > slope / 2:
+        neighbour = landing - 1 if miss > 0 else landing + 1
+        if lowest <= neighbour <= highest:
+            frequency(neighbour)
+
     best = min(measured, key=lambda code: (abs(measured[code] - target), code))
     return TrimResult(best, measured[best], error_pct(measured[best], target), dict(sorted(measured.items())))
