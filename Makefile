@@ -47,3 +47,24 @@ cases:
 
 clean:
 	rm -rf build
+
+# Drawn core blocks, written under build/layout with Magic's logs
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := trim_dac qfg_ring
+
+.PHONY: layout layout-snapshots
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  echo "== layout $$cell"; \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  grep '^layout:' build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
+
+# The snapshots in doc/ are committed, so they are remade only on request
+layout-snapshots: layout
+	$${PYTHON_EXE:-python3} layout/snapshot.py $(LAYOUTS)

@@ -3,8 +3,8 @@
 
 * Every pfet_01v8 here is built from 0.5 x 11 um fingers, because the kit's narrow-width
 * binning makes a single wide device about four times weaker per micron.
-* Intended arrangement: reference, base and units in one common-centroid array of
-* fingers, with a ring of dummy fingers tied to vdd.
+* The layout places the reference, base and units as one common-centroid array of
+* fingers inside a ring of dummy fingers tied to vdd.
 
 * reference device
 XREF ref_drain gate_line vdd vdd sky130_fd_pr__pfet_01v8 L=11 W=18 nf=36 ad=2.61 as=2.76 pd=19.44 ps=20.52 $ 36 fingers give I_unit near 13.3 nA at tt
@@ -117,12 +117,4 @@ XS0N unit_gate0 enable0 gate_line vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XS0P unit_gate0 enableb0 gate_line vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS0OFF unit_gate0 enable0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XU0_0 sum unit_gate0 vdd vdd sky130_fd_pr__pfet_01v8 L=11 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* wire loads
-Cw1 sum vss 10f
-Cw2 unit_gate4 vss 6f
-Cw3 unit_gate3 vss 5f
-Cw4 unit_gate2 vss 4f
-Cw5 unit_gate1 vss 3f
-Cw6 unit_gate0 vss 2f
 .ends trim_dac
