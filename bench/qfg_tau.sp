@@ -5,67 +5,102 @@ Vdd vdd 0 {vdd}
 Vring vring 0 1.0
 Vref ref 0 {vref}
 
-* trim current from vref across a poly resistor, stepped up 20 percent at 11 us
-XRset ref sense 0 sky130_fd_pr__res_high_po W=1.41 L=4100 $ 0.635 uA (code 14) at 27 C
+* bias from a poly resistor on vref
+* idac is the trim DAC output at code 14 (48 units) and steps up 20% at 20 us. The gate
+* line is a copy of the DAC reference, so the qfg_bias feed carries one unit.
+XRset ref sense 0 sky130_fd_pr__res_high_po W=1.41 L=4100 $ 0.635 uA at 27 C
 Vsense sense 0 0
-Bdac vdd idac I = i(Vsense) * (1 + 0.2 * min(max((time - 11u) / 10n, 0), 1))
+Bdac vdd idac I = i(Vsense) * (1 + 0.2 * min(max((time - 20u) / 10n, 0), 1))
+XREF gate_line gate_line vdd vdd sky130_fd_pr__pfet_01v8 L=11 W=18 nf=36 ad=2.61 as=2.76 pd=19.44 ps=20.52
+Bref gate_line 0 I = i(Vsense) * 36 / 48
 
-* power-down released at 0.5 us, preset held for four cycles
+* power-down released at 0.5 us, preset held until the bias has settled
 Vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)
-Vpreset preset 0 pwl(0 {vdd} 2.5u {vdd} 2.51u 0)
+Vpreset preset 0 pwl(0 {vdd} 7u {vdd} 7.01u 0)
 
-Xdut vdd 0 vring idac pd preset osc qfg_ring
+Xdut vdd 0 vring idac pd preset osc vgn vgp qfg_ring
+Xbias vdd 0 vring pd osc gate_line vgn vgp qfg_bias
 Xshift vdd 0 vring osc pd clk_raw level_shifter
 Cclk clk_raw 0 8f $ dlclkp_1 CLK pin and wire
 
-.save v(osc) v(idac) v(xdut.vbp) i(Vsense)
+.save v(osc) v(clk_raw) v(vdd) v(idac) v(xdut.vbp) v(vgn) v(vgp) v(xbias.vneg)
 + v(xdut.x1.gn) v(xdut.x2.gn) v(xdut.x3.gn) v(xdut.x4.gn) v(xdut.x5.gn)
 + v(xdut.x1.gp) v(xdut.x2.gp) v(xdut.x3.gp) v(xdut.x4.gp) v(xdut.x5.gp)
 
 .control
-tran 1n 18u
+tran 2n 27u
 
 * mark whole periods before and after the step
-meas tran tpre1 when v(osc)=0.5 rise=1 td=8.5u
-meas tran tpre2 when v(osc)=0.5 rise=5 td=8.5u
-meas tran tpost1 when v(osc)=0.5 rise=1 td=11.3u
-meas tran tpost2 when v(osc)=0.5 rise=2 td=11.3u
+echo running: measuring the settled ring before the step
+meas tran tpre1 when v(osc)=0.5 rise=1 td=17u
+meas tran tpre2 when v(osc)=0.5 rise=5 td=17u
+meas tran tpost1 when v(osc)=0.5 rise=1 td=20.3u
+meas tran tpost2 when v(osc)=0.5 rise=2 td=20.3u
 let period = tpost2 - tpost1
 let spacing = floor(1.5u / period + 0.5)
 let r1 = 1 + spacing
 let r2 = 1 + 2 * spacing
 let r1e = r1 + 1
 let r2e = r2 + 1
-meas tran w1 when v(osc)=0.5 rise=$&r1 td=11.3u
-meas tran w1e when v(osc)=0.5 rise=$&r1e td=11.3u
-meas tran w2 when v(osc)=0.5 rise=$&r2 td=11.3u
-meas tran w2e when v(osc)=0.5 rise=$&r2e td=11.3u
+meas tran w1 when v(osc)=0.5 rise=$&r1 td=20.3u
+meas tran w1e when v(osc)=0.5 rise=$&r1e td=20.3u
+meas tran w2 when v(osc)=0.5 rise=$&r2 td=20.3u
+meas tran w2e when v(osc)=0.5 rise=$&r2e td=20.3u
 let delta = spacing * period
-meas tran isense avg i(Vsense) from=$&tpre1 to=$&tpre2
-let idac_ua = isense * 1e6
-echo idac_ua = $&idac_ua
+let f_mhz = 4 / (tpre2 - tpre1) / 1e6
+echo f_mhz = $&f_mhz
+
+* clk_raw duty cycle
+meas tran vdd_level avg v(vdd) from=$&tpre1 to=$&tpre2
+let half = vdd_level / 2
+meas tran clk_rise when v(clk_raw)=$&half rise=1 td=$&tpre1
+meas tran clk_fall when v(clk_raw)=$&half fall=1 td=$&clk_rise
+meas tran clk_next when v(clk_raw)=$&half rise=2 td=$&tpre1
+let duty_pct = (clk_fall - clk_rise) / (clk_next - clk_rise) * 100
+echo duty_pct = $&duty_pct
+
+* negative rail and gate lines
+meas tran vneg_mean avg v(xbias.vneg) from=$&tpre1 to=$&tpre2
+meas tran vgn_mean avg v(vgn) from=$&tpre1 to=$&tpre2
+meas tran vgp_mean avg v(vgp) from=$&tpre1 to=$&tpre2
+meas tran ripple_n pp v(vgn) from=$&tpre1 to=$&tpre2
+meas tran ripple_p pp v(vgp) from=$&tpre1 to=$&tpre2
+meas tran vneg_pp pp v(xbias.vneg) from=$&tpre1 to=$&tpre2
+meas tran vneg_min min v(xbias.vneg)
+let gate_line_ripple_mv = max(ripple_n, ripple_p) * 1e3
+let vneg_ripple_mv = vneg_pp * 1e3
+echo vneg = $&vneg_mean
+echo vneg_min = $&vneg_min
+echo vgn = $&vgn_mean
+echo vgp = $&vgp_mean
+echo gate_line_ripple_mv = $&gate_line_ripple_mv
+echo vneg_ripple_mv = $&vneg_ripple_mv
 
 * fit each gate's mean to an exponential
+* A gate whose mean recovers less than 30% of the line step over the three windows has
+* a time constant of 5 us or more, where the three-point fit turns to noise, so it is
+* given 100 us.
+echo fitting: ten gates
 let tau_min = 1
 let tau_max = 0
 let offset_max = 0
-let swing_min = 1
-let swing_max = 0
+meas tran line_pre avg v(idac) from=$&tpre1 to=$&tpre2
+meas tran line_post avg v(idac) from=$&w2 to=$&w2e
+let step_n = abs(line_post - line_pre)
 foreach gate x1.gn x2.gn x3.gn x4.gn x5.gn
   let diff = v(xdut.$gate) - v(idac)
   meas tran offset avg diff from=$&tpre1 to=$&tpre2
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
-  let tau = delta / ln((m0 - m1) / (m1 - m2))
-  meas tran swing pp v(xdut.$gate) from=$&tpre1 to=$&tpre2
-  echo gate $gate tau_us $&tau offset $&offset swing $&swing
-  if swing < swing_min
-    let swing_min = swing
+  if abs(m0 - m2) < 0.3 * step_n
+    let tau = 100u
+  else
+    let tau = delta / ln((m0 - m1) / (m1 - m2))
   end
-  if swing > swing_max
-    let swing_max = swing
-  end
+  let tau_us = tau * 1e6
+  let offset_mv = offset * 1e3
+  echo gate $gate tau_us $&tau_us offset_mv $&offset_mv
   if tau < tau_min
     let tau_min = tau
   end
@@ -77,21 +112,23 @@ foreach gate x1.gn x2.gn x3.gn x4.gn x5.gn
   end
 end
 
+meas tran line_pre avg v(xdut.vbp) from=$&tpre1 to=$&tpre2
+meas tran line_post avg v(xdut.vbp) from=$&w2 to=$&w2e
+let step_p = abs(line_post - line_pre)
 foreach gate x1.gp x2.gp x3.gp x4.gp x5.gp
   let diff = v(xdut.$gate) - v(xdut.vbp)
   meas tran offset avg diff from=$&tpre1 to=$&tpre2
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
-  let tau = delta / ln((m0 - m1) / (m1 - m2))
-  meas tran swing pp v(xdut.$gate) from=$&tpre1 to=$&tpre2
-  echo gate $gate tau_us $&tau offset $&offset swing $&swing
-  if swing < swing_min
-    let swing_min = swing
+  if abs(m0 - m2) < 0.3 * step_p
+    let tau = 100u
+  else
+    let tau = delta / ln((m0 - m1) / (m1 - m2))
   end
-  if swing > swing_max
-    let swing_max = swing
-  end
+  let tau_us = tau * 1e6
+  let offset_mv = offset * 1e3
+  echo gate $gate tau_us $&tau_us offset_mv $&offset_mv
   if tau < tau_min
     let tau_min = tau
   end
@@ -109,9 +146,5 @@ let gate_offset_mv = offset_max * 1e3
 echo tau_min_us = $&tau_min_us
 echo tau_max_us = $&tau_max_us
 echo gate_offset_mv = $&gate_offset_mv
-let gate_swing_min_mv = swing_min * 1e3
-let gate_swing_max_mv = swing_max * 1e3
-echo gate_swing_min_mv = $&gate_swing_min_mv
-echo gate_swing_max_mv = $&gate_swing_max_mv
 .endc
 .end

@@ -17,7 +17,8 @@ Xdac vdd vss gate_line ref_drain pd trim4 trim3 trim2 trim1 trim0 idac trim_dac
 Xrail vdd vss vref pd hold vring rail_reg
 
 * Oscillator
-Xring vdd vss vring idac pd hold osc qfg_ring
+Xring vdd vss vring idac pd hold osc vgn vgp qfg_ring
+Xqbias vdd vss vring pd osc gate_line vgn vgp qfg_bias
 Xshift vdd vss vring osc pd clk_raw level_shifter
 
 * Sequencing and gating

@@ -8,7 +8,7 @@ from pathlib import Path
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("vtoi", "trim_dac", "rail_reg", "qfg_ring", "level_shifter", "clock_gate")
+LEAVES = ("vtoi", "trim_dac", "rail_reg", "qfg_ring", "qfg_bias", "level_shifter", "clock_gate")
 PROBES = ("pd", "clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n", "xdut.hold")
 T_RELEASE = 1e-6
 
