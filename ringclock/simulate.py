@@ -69,7 +69,9 @@ class Setup:
     def run(self, label, vdd, temp, code, stop, pd_after=0, t_assert=1.0, probes=PROBES, currents=("vdd",), step="10n"):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
-        Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes.
+        Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. The charge tolerance
+        is well below the default 10 fC because the clock gate's latch otherwise flips in a step that follows a
+        failed Newton iteration, and the flip moves less charge than the default tolerance lets the step control see.
         """
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
@@ -89,7 +91,7 @@ class Setup:
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{ROOT}/bench/ringclock_tb.spice"',
             ".save " + " ".join(vectors),
-            ".option method=gear",
+            ".option method=gear chgtol=1e-16",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
