@@ -5,7 +5,7 @@ COSIM := build/cosim/seq_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main cosim test pytest signoff pending cases plots clean
+.PHONY: all main cosim test pytest signoff pending cases plots settle crossings clean
 
 all: main
 
@@ -41,6 +41,15 @@ signoff: cosim
 pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
+
+# Long wake-up runs at the corners and crossings, outside CI
+settle: cosim
+	$(PYTHON) -m ringclock.settle --table doc/settling.rst
+
+# Block benches at the crossings of the ranges, outside CI
+crossings:
+	signoff sim bench/crossings.toml vtoi_loop vtoi_start rail_loop qfg_tau --out build/crossings -j 4 | tee build/crossings.log
+	$(PYTHON) -m ringclock.crossings build/crossings/spec/values.csv doc/crossings.rst
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -69,3 +69,60 @@ The table keeps each finding with the test or run of this project that covers it
      - minor
      - A pfet_01v8 or nfet_01v8 power-down switch is in series with every lvt branch.
      - pd_current at fast
+
+Review of the QFG bias and of the first cut
+-------------------------------------------
+
+The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground. A second reading of the plan found the same and a gap in the supply rows (R12, R13). The QFG bias was then changed to a negative rail from a ring-clocked pump with deep n-well sinks, and the changed plan was read again by a reviewer who had no part in it (R14, R15). Whole-circuit runs of the first cut outside its benches found R16 to R19. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss and -20 C the pfet bias line sits at 0.2 to 0.32 V and the nfet line at 0.66 V, while a pfet_01v8 pseudo-resistor needs a V_SG of 0.73 to 0.82 V for the 1 to 2 nA that tau needs. Gates at or above ground leave the pairs off, so the QFG gates float and tau is far above 5 us.
+     - serious
+     - qfg_bias makes vneg near -0.8 V with a charge pump clocked by the ring, and deep n-well sinks pull a fixed current through diode-connected pfet_01v8 replicas whose gates are the gate lines vgn and vgp. The presets stay closed until the 4th ring cycle.
+     - qfg_tau at tt, slow and fast on ten mismatch samples, which prints vneg, vgn and vgp; make crossings
+   * - R13
+     - The sequencer runs through d_cosim in every whole-circuit bench, so its own current and its header leakage never reach vdd. A macro at 5.8 uA plus the sequencer's 0.4 uA passes run_current at 6.2 uA.
+     - serious
+     - current and pd_current are to run the routed sequencer's netlist on kit cell transistors behind the real header switch.
+     - not built yet: sequencer_on_transistors stands in signoff/pending
+   * - R14
+     - The I_r feed from the vdd domain into the vneg domain puts 2.3 to 2.65 V across its pfet at ff and 1.9 V, running and in power-down, against the 1.95 V that the kit models.
+     - serious
+     - A pfet_01v8 cascode with its gate at vss between the feed and the sink diode, I_r cut on the vdd side in power-down, and no vdd-level gate drive in the vneg domain.
+     - the stress table in the design notes, from operating points and transients at fast
+   * - R15
+     - The pair's resistance is 2 U_T / I_F, not n U_T / I, and a 1 x 1 um unit gives sigma(ln tau) of 0.18 to 0.24, so about a quarter of the gates at the long corner exceed 5 us.
+     - serious
+     - tau is centred at 1.6 us from R = 2 U_T / I_F, and the pairs and replicas use 2 x 2 um units.
+     - qfg_tau_min and qfg_tau_max on ten mismatch samples at every corner
+   * - R16
+     - At tt and code 13 a vdd step of 0.3 V in 1 us moved vring by -12% and +19%, and clk_out periods reached 11% off while clk_ok was high.
+     - serious
+     - The rail regulator and the DAC gate line respond to supply steps, so every period stays in the band.
+     - supply_step at tt, slow and fast (rows supply_step_period, supply_step_runt and supply_step_ok)
+   * - R17
+     - At fs, 27 C the pfet-side gate means drifted with a time constant of about 12 us, so the period moved from 441 ns at clk_ok to about 500 ns 50 us later, and the trim search picked a code that settled 10.7% off.
+     - serious
+     - tau is held inside its window at the crossings too, and every frequency is measured once settled.
+     - make settle (the long runs in the design notes), qfg_tau at sf and fs in make crossings
+   * - R18
+     - A pd edge in a clk_out high phase cut clk_out about 4 ns before clk_ok fell, so a 40 ns pd pulse left a 114 ns clk_out pulse under clk_ok.
+     - minor
+     - clk_ok is driven by an and2b_1 from pd and the isolated sequencer output, so it falls straight from pd.
+     - wakeup, which pulses pd in a clk_out high phase and asserts it in a low phase (row pd_ok_first)
+   * - R19
+     - The untrimmed frequency had a mismatch sigma of about 5% at slow, so a die at -3 sigma reached only about 1.86 MHz at code 31.
+     - serious
+     - The ring's bias diodes and copies get about 100 um^2 each and the starve devices about 5% sigma each, and the typical landing code is re-centred.
+     - trim on ten samples at every corner, and the row untrimmed_spread (sigma over mean at most 0.02)
+
+The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.

@@ -11,9 +11,15 @@ TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
 TRIM_STOP = 15e-6
 RUN_STOP = 25e-6
-T_ASSERT = 22e-6
+EVENTS_STOP = 29e-6
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
+FREQUENCY_PROBES = ("clk_out", "clk_ok")
+
+# Supply profile of the step bench: 0.3 V steps in 1 us, each held 3 us, from clk_ok on
+STEP_START = 12e-6
+STEP_STOP = 29e-6
+STEP_PROFILES = {1.3: (1.6, 1.9, 1.6, 1.3), 1.6: (1.9, 1.6, 1.3, 1.6), 1.9: (1.6, 1.3, 1.6, 1.9)}
 
 
 def say(text):
@@ -37,16 +43,16 @@ def settled(wave, vdd):
     return ready[0] + SETTLE
 
 
-def steady_frequency(wave, vdd):
-    """clk_out frequency from just after clk_ok to the end of the run."""
-    return measure.frequency(wave.time, wave["clk_out"], vdd / 2, start=settled(wave, vdd))
+def steady_frequency(wave, vdd, stop=None):
+    """clk_out frequency from just after clk_ok to the end of the run, or to stop."""
+    return measure.frequency(wave.time, wave["clk_out"], vdd / 2, start=settled(wave, vdd), stop=stop)
 
 
 def trimmed(setup):
     """The trim code found at 27 C and 1.6 V, and the search's result."""
 
     def at(code):
-        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, TRIM_STOP)
+        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, TRIM_STOP, probes=FREQUENCY_PROBES, currents=())
         found = steady_frequency(wave, TRIM_VDD)
         say(f"trim search at {setup.corner}: code {code} gives {found / 1e6:.5f} MHz")
         return found
@@ -66,17 +72,17 @@ def bench_trim(setup):
 def bench_freq(setup):
     code = trimmed(setup).code
     vdd, temp = point()
-    wave = setup.run("point", vdd, temp, code, TRIM_STOP)
+    wave = setup.run("point", vdd, temp, code, TRIM_STOP, probes=FREQUENCY_PROBES, currents=())
     found = steady_frequency(wave, vdd)
     figure("freq_error_pct", measure.error_pct(found))
     figure("f_mhz", found / 1e6)
     figure("trim_code", code)
 
 
-def wake_run(setup, **options):
+def wake_run(setup, stop=RUN_STOP, **options):
     code = trimmed(setup).code
     vdd, temp = point()
-    return setup.run("wake", vdd, temp, code, RUN_STOP, **options), vdd, code
+    return setup.run("wake", vdd, temp, code, stop, **options), vdd, code
 
 
 def bench_function(setup):
@@ -87,28 +93,55 @@ def bench_function(setup):
     figure("trim_code", code)
 
 
+def pd_response(wave, half, asserted):
+    """Nanoseconds from clk_ok's fall to the first clk_out edge after pd is asserted, or to the end of the run."""
+    dropped = measure.crossings(wave.time, wave["clk_ok"], half, -1, start=asserted)
+    if len(dropped) == 0:
+        raise measure.MeasureError(f"clk_ok stays high after pd is asserted at {asserted:.4g} s")
+    edges = sorted(list(measure.crossings(wave.time, wave["clk_out"], half, +1, start=asserted))
+                   + list(measure.crossings(wave.time, wave["clk_out"], half, -1, start=asserted)))
+    edge = edges[0] if edges else wave.time[-1]
+    return (edge - dropped[0]) * 1e9, len(edges)
+
+
 def bench_wakeup(setup):
-    wave, vdd, code = wake_run(setup, t_assert=T_ASSERT, probes=PROBES + ("xdut.osc",))
+    wave, vdd, code = wake_run(setup, stop=EVENTS_STOP, pd_events=1, probes=PROBES + ("xdut.osc",))
     half = vdd / 2
-    wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
     release = measure.release_time(wave.time, wave["pd"], half)
+    wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
     period = measure.first_gated_period(wave.time, wave["clk_out"], half, release + wake)
     figure("t_wake_us", wake * 1e6)
     figure("first_period_error_pct", measure.error_pct(1 / period))
     figure("trim_code", code)
 
-    # Count runts up to the second pd, which may cut a pulse short by design
-    asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
-    if len(asserted) == 0:
-        raise measure.MeasureError("pd is never asserted again")
-    figure("runt_count", measure.runt_count(wave.time, wave["clk_out"], vdd, start=release, stop=asserted[0]))
+    # Find the pd pulse in a high phase and the final pd in a low phase
+    rises = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
+    falls = measure.crossings(wave.time, wave["pd"], half, -1, start=release + 1e-9)
+    if len(rises) != 2 or len(falls) != 1:
+        raise measure.MeasureError(f"pd rises {len(rises)} and falls {len(falls)} times after release; 2 and 1 are planned")
+    pulse, pulse_end, final = rises[0], falls[0], rises[1]
+    say(f"wakeup: pd pulse at {pulse * 1e6:.3f} us for {(pulse_end - pulse) * 1e9:.1f} ns, pd asserted at {final * 1e6:.3f} us")
 
-    # Check that the ring stops and clk_ok falls once pd is asserted
-    dropped = measure.crossings(wave.time, wave["clk_ok"], half, -1, start=asserted[0])
-    if len(dropped) == 0:
-        raise measure.MeasureError("clk_ok stays high after pd is asserted")
-    figure("t_ok_low_ns", (dropped[0] - asserted[0]) * 1e9)
-    late = measure.crossings(wave.time, wave["xdut.osc"], 0.5, +1, start=asserted[0] + 0.2e-6)
+    # Check that clk_ok leads clk_out in either phase
+    for name, asserted in (("high", pulse), ("low", final)):
+        phase = wave["clk_out"][wave.time.searchsorted(asserted)] > half
+        lead, edges = pd_response(wave, half, asserted)
+        following = "the next clk_out edge" if edges else "the end of the run, with no clk_out edge after pd"
+        say(f"wakeup: pd in a clk_out {name} phase (clk_out {'high' if phase else 'low'} at pd): clk_ok falls "
+            f"{lead:.2f} ns before {following}")
+        figure("ok_lead_ns", lead)
+
+    # Count runts up to each pd, which may cut a pulse short by design
+    rewake = measure.crossings(wave.time, wave["clk_ok"], half, +1, start=pulse_end)
+    if len(rewake) == 0:
+        raise measure.MeasureError("clk_ok never rises again after the pd pulse")
+    figure("t_rewake_us", (rewake[0] - pulse_end) * 1e6)
+    runts = (measure.runt_count(wave.time, wave["clk_out"], vdd, start=release, stop=pulse)
+             + measure.runt_count(wave.time, wave["clk_out"], vdd, start=pulse_end, stop=final))
+    figure("runt_count", runts)
+
+    # Check that the ring stops once pd is asserted
+    late = measure.crossings(wave.time, wave["xdut.osc"], 0.5, +1, start=final + 0.2e-6)
     figure("ring_edges_after_pd", len(late))
 
 
@@ -141,6 +174,27 @@ def bench_pd_current(setup):
         current = -measure.average(wave.time, wave["i(vdd)"], T_RELEASE + 2e-6, 4e-6)
         say(f"pd current at code {code}: {current * 1e9:.3f} nA")
         figure("i_pd_na", current * 1e9)
+
+
+def bench_supply_step(setup):
+    code = trimmed(setup).code
+    vdd, temp = point()
+    if vdd not in STEP_PROFILES:
+        raise SimulationError(f"no supply profile starts at {vdd} V")
+    levels = STEP_PROFILES[vdd]
+    say(f"supply steps at {setup.corner}, {temp:g} C, code {code}: {vdd} V, then {', '.join(f'{level} V' for level in levels)}")
+    wave = setup.run("steps", vdd, temp, code, STEP_STOP, steps=(STEP_START, levels), probes=FREQUENCY_PROBES, currents=())
+
+    # Judge every clk_out period from clk_ok to the end of the steps
+    half = min(levels + (vdd,)) / 2
+    start = settled(wave, vdd)
+    periods = measure.periods(wave.time, wave["clk_out"], half, start=start)
+    worst = max(measure.error_pct(1 / period) for period in periods)
+    say(f"supply steps: {len(periods)} periods from {min(periods) * 1e9:.1f} to {max(periods) * 1e9:.1f} ns")
+    figure("step_period_error_pct", worst)
+    figure("step_runt_count", measure.runt_count(wave.time, wave["clk_out"], half * 2, start=start))
+    figure("step_ok_drops", len(measure.crossings(wave.time, wave["clk_ok"], half, -1, start=start)))
+    figure("trim_code", code)
 
 
 BENCHES = {name.removeprefix("bench_"): function for name, function in globals().items() if name.startswith("bench_")}

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("vtoi", "trim_dac", "rail_reg", "qfg_ring", "level_shifter", "clock_gate")
 PROBES = ("pd", "clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n", "xdut.hold")
 T_RELEASE = 1e-6
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_1",)
 
 
 class SimulationError(RuntimeError):
@@ -43,20 +45,33 @@ class Setup:
         return cls(os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""))
 
     @classmethod
-    def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0):
-        """A setup from the kit's model library and the project's own files, for runs outside signoff."""
+    def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0, rescap="typical"):
+        """A setup from the kit's models and the project's own files, for runs outside signoff.
+
+        rescap is "typical", "high" or "low", for the resistors and capacitors together.
+        """
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-        header = "\n".join([
-            f".lib {kit}/libs.tech/combined/sky130.lib.spice {process}",
-            f".temp {temp}", f".param vdd={vdd}", ".param vref=0.6", ""])
+        models = KIT / "libs.tech" / "combined"
+        level = {"typical": "nom", "high": "high", "low": "low"}[rescap]
+        header = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                  ".param process_mc_factor=1", ".param mismatch_factor=1",
+                  f".include {models}/continuous/parameters_fet_{process}.spice",
+                  f".include {models}/continuous/parameters_res_{level}.spice",
+                  f".include {models}/continuous/parameters_cap_{level}.spice"]
+        header += [f".include {models}/continuous/models_{kind}.spice"
+                   for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        header += [f".include {models}/corners/{process}.spice",
+                   f".include {models}/corners/{process}/specialized_cells.spice",
+                   f".include {models}/rescap/res_{rescap}__cap_{rescap}.spice",
+                   f".include {models}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+                   f".temp {temp}", f".param vdd={vdd}", ".param vref=0.6", ""]
         cells = [f'.include "{ROOT}/circuit/{leaf}.spice"' for leaf in LEAVES]
-        cells.append(f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
+        cells.append(f'.include "{KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
         netlist = folder / "cells.spice"
         netlist.write_text("\n".join(cells) + "\n")
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        return cls(folder, header, netlist, process)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        return cls(folder, "\n".join(header), netlist, process)
 
     def header_at(self, vdd, temp):
         """The header with the supply and temperature of this run in place of the corner's own."""
@@ -66,7 +81,23 @@ class Setup:
             raise SimulationError("the header sets no .temp or .param vdd to replace")
         return text
 
-    def run(self, label, vdd, temp, code, stop, pd_after=0, t_assert=1.0, probes=PROBES, currents=("vdd",), step="10n"):
+    def bench_cells(self):
+        """Kit cells that the testbench drives and loads with, where the netlist does not already define them."""
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text(errors="replace")))
+        defined = {name.lower() for name in defined}
+        library = (KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").read_text()
+        text = []
+        for cell in BENCH_CELLS:
+            if cell in defined:
+                continue
+            found = re.search(rf"(?ims)^\.subckt {cell} .*?^\.ends\b", library)
+            if not found:
+                raise SimulationError(f"the kit has no {cell}")
+            text.append(found.group(0))
+        return "\n".join(text) + "\n"
+
+    def run(self, label, vdd, temp, code, stop, pd_after=0, pd_events=0, steps=None, probes=PROBES, currents=("vdd",),
+            step="10n"):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
         Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. The charge tolerance
@@ -79,9 +110,14 @@ class Setup:
         top = re.sub(r"(?im)^\.include .*$", "", (ROOT / "circuit" / "ringclock.spice").read_text())
         (self.folder / "ringclock_top.spice").write_text(top)
         sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+        sequencer += self.bench_cells()
         (self.folder / "seq_cosim.spice").write_text(sequencer)
         vectors = [f"v({name})" for name in probes] + [f"i({name})" for name in currents]
-        parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after, "t_assert": t_assert}
+        t_step, levels = steps if steps else (1.0, (vdd,) * 4)
+        if len(levels) != 4:
+            raise ValueError(f"a supply profile takes four levels, not {len(levels)}")
+        parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after, "pd_events": pd_events,
+                                        "t_step": t_step} | {f"vdd_{index}": level for index, level in enumerate(levels, 1)}
         deck = [
             f"* ringclock {label}, code {code}, {vdd} V, {temp} C",
             f'.include "{stem}.header.spice"',
