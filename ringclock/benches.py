@@ -9,8 +9,9 @@ from .waveform import WaveformError
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
-TRIM_STOP = 15e-6
-RUN_STOP = 25e-6
+TRIM_STOP = 14e-6
+POINT_STOP = 15e-6
+RUN_STOP = 18e-6
 EVENTS_STOP = 29e-6
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
@@ -43,17 +44,22 @@ def settled(wave, vdd):
     return ready[0] + SETTLE
 
 
-def steady_frequency(wave, vdd, stop=None):
-    """clk_out frequency from just after clk_ok to the end of the run, or to stop."""
-    return measure.frequency(wave.time, wave["clk_out"], vdd / 2, start=settled(wave, vdd), stop=stop)
+def steady_frequency(wave, vdd, stop=None, clock="clk_out"):
+    """Frequency of a clock from just after clk_ok to the end of the run, or to stop."""
+    return measure.frequency(wave.time, wave[clock], vdd / 2, start=settled(wave, vdd), stop=stop)
 
 
 def trimmed(setup):
-    """The trim code found at 27 C and 1.6 V, and the search's result."""
+    """The trim code found at 27 C and 1.6 V, and the search's result.
+
+    Once clk_ok has risen, clk_out repeats clk_raw cycle for cycle, so the search reads the frequency at clk_raw
+    and its transients leave out the charge tolerance that only the clock gate's latch needs.
+    """
 
     def at(code):
-        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, TRIM_STOP, probes=FREQUENCY_PROBES, currents=())
-        found = steady_frequency(wave, TRIM_VDD)
+        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, TRIM_STOP, probes=("xdut.clk_raw", "clk_ok"),
+                         currents=(), gate=False)
+        found = steady_frequency(wave, TRIM_VDD, clock="xdut.clk_raw")
         say(f"trim search at {setup.corner}: code {code} gives {found / 1e6:.5f} MHz")
         return found
 
@@ -72,7 +78,7 @@ def bench_trim(setup):
 def bench_freq(setup):
     code = trimmed(setup).code
     vdd, temp = point()
-    wave = setup.run("point", vdd, temp, code, TRIM_STOP, probes=FREQUENCY_PROBES, currents=())
+    wave = setup.run("point", vdd, temp, code, POINT_STOP, probes=FREQUENCY_PROBES, currents=())
     found = steady_frequency(wave, vdd)
     figure("freq_error_pct", measure.error_pct(found))
     figure("f_mhz", found / 1e6)

@@ -97,12 +97,14 @@ class Setup:
         return "\n".join(text) + "\n"
 
     def run(self, label, vdd, temp, code, stop, pd_after=0, pd_events=0, steps=None, probes=PROBES, currents=("vdd",),
-            step="10n"):
+            step="10n", gate=True):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
-        Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. The charge tolerance
-        is well below the default 10 fC because the clock gate's latch otherwise flips in a step that follows a
-        failed Newton iteration, and the flip moves less charge than the default tolerance lets the step control see.
+        Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. Where clk_out is judged
+        (gate true), the charge tolerance is well below the default 10 fC, because the clock gate's latch otherwise
+        flips in a step that follows a failed Newton iteration, and the flip moves less charge than the default
+        tolerance lets the step control see. A run that reads only clk_raw keeps the default and takes about half
+        the time.
         """
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
@@ -127,7 +129,7 @@ class Setup:
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{ROOT}/bench/ringclock_tb.spice"',
             ".save " + " ".join(vectors),
-            ".option method=gear chgtol=1e-16",
+            ".option method=gear chgtol=1e-16" if gate else ".option method=gear",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
