@@ -132,4 +132,11 @@ Sequencer model missed its reset
    The d_cosim model of the sequencer never saw a reset while rst_n sat low from time zero, because its flip-flops only react to an edge, and hold stayed low through the whole run. The cosimulation wrapper now takes a 3 ns power-up pulse that gives the model its reset edge, and hold leaves the model as its complement, because a bridge shows an output only after it changes.
 
 Clock gate latch flipped by the solver
-   The first whole-circuit runs showed runts and missing pulses on clk_out: a 7 ns pulse 240 ns after clk_ok at typical and -20 C, and at fast, 1.9 V and 27 C pulses that came before clk_en rose or went missing. The dlclkp_1 alone passed a clean clock at the same corner. In the whole circuit the solver stepped across a level-shifter edge in one long step and settled with the gate's latch in its other state, even with the sequencer replaced by ideal sources. ngspice's default charge tolerance of 10 fC lets the timestep control ignore the femtofarad internal nodes of the standard cells, so the latch could flip without a rejected step. With a maximum step of 2 ns a pulse was still lost, with trtol=1 a runt remained, and with chgtol=1e-16 every clk_raw edge reached clk_out. Every whole-circuit transient therefore runs with Gear integration and chgtol=1e-16, which also removes the trapezoidal ringing seen on the latch nodes.
+   The first whole-circuit runs showed runts and missing pulses on clk_out: a 7 ns pulse 240 ns after clk_ok at typical and -20 C, and at fast, 1.9 V and 27 C pulses that came before clk_en rose or went missing. The dlclkp_1 alone passed a clean clock at the same corner. ngspice's default charge tolerance of 10 fC lets the timestep control ignore the femtofarad internal nodes of the standard cells, and with chgtol=1e-16 every clk_raw edge reached clk_out, so every whole-circuit transient ran at that tolerance, at about twice the default's cost.
+
+   The cause was then traced on the gate's internal nodes. clk_en reached the GATE pin 2.2 ns after clk_raw rose at typical, well outside the latch's hold window, so the enable's timing was not the cause. The latch flipped with no input moving, in both directions, in a single step of about 0.7 ns that followed longer steps, at times when clk_raw was steady. Such a step follows a Newton iteration that failed at the longer step, and ngspice starts the shorter step from that failed iterate, in which the latch can sit in its other stable state. The flip moves about 3 fC, below the default tolerance, so the step is accepted. A larger iteration limit (itl4=100), a shunt of 1 TOhm on every node, and the cell's extracted layout with its junction and wire capacitance each still left runts at fast, 1.9 V and 27 C. chgtol of 3e-15 left one and 5e-15 none, so the margin is thin, and 1e-16 is kept wherever clk_out is judged.
+
+   The sequencer now sets clk_en on the falling edge of clk_raw, while the latch is transparent, so the latch never holds a value that differs from its input. Each trim transient reads only clk_raw, which the flip can't reach, and runs at the default tolerance in about half the time.
+
+clk_ok fell after clk_out when pd was asserted
+   clk_ok fell only once pd had discharged the reset ramp and the isolation cell had switched, while pd reached clk_out through the level shifter's output gate in fewer stages. A pd edge in a clk_out high phase cut clk_out about 4 ns before clk_ok fell. clk_ok is now driven by an and2b_1 from pd and the isolated sequencer output, so it falls straight from pd, 0.6 to 0.7 ns ahead of clk_out at typical, and the isolation then holds it low until the sequencer counts again.
