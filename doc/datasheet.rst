@@ -51,16 +51,17 @@ While pd is high every branch is open, the ring rail is discharged, the QFG gate
 
 When pd falls, the V-to-I converter and the rail regulator start, and the sequencer's reset is held for a few hundred nanoseconds while its rail settles. The sequencer then counts rising edges of the ring clock. At the 4th edge it releases the QFG presets, and at the 16th it raises clk_ok and enables the clock gate. The gate passes the enable only while the ring clock is low, so the first pulse on clk_out is a whole high phase.
 
-Asserting pd while clk_out is high ends that pulse early. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
+Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight from pd, ahead of the shortened clk_out edge, and stays low until the sequencer has counted 16 cycles after the next release, so logic that trusts only clk_ok never sees the short pulse as a clock. A pd pulse as short as 40 ns resets the sequencer. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
 
 Trim procedure
 --------------
 
 The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag. The frequency is close to proportional to N0 + code with N0 = 34, so two measurements fix the code.
 
-1. Set the code to 14, release pd, wait for clk_ok, and measure the clk_out frequency f14 over at least 5 us.
+1. Set the code to 14, release pd, wait for clk_ok, and measure the clk_out frequency f14 over at least 2 us, starting a few hundred nanoseconds after clk_ok.
 2. Set the code to 30 and measure f30 in the same way.
-3. Fit the line f = a (b + code) through both points and take the code c nearest to 2.00 MHz on it, limited to 0 to 31.
-4. Measure at c - 1, c and c + 1, and keep the code whose frequency is nearest 2.00 MHz.
+3. Fit the line f = a (b + code) through both points and take the code c nearest to 2.00 MHz on it, limited to 0 to 31. Measure at c unless c is 14 or 30.
+4. Where the frequency at c misses 2.00 MHz by more than half a step of the line, (f30 - f14) / 32, also measure the neighbour on the side of 2.00 MHz.
+5. Keep the measured code whose frequency is nearest 2.00 MHz.
 
-The search takes four or five measurements. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
+The search takes two to four measurements, and the benches use exactly this search. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
