@@ -1,21 +1,33 @@
 # ringclock build, main run and tests
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 COSIM := build/cosim/seq_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main cosim test pytest signoff pending cases plots settle crossings clean
+DEPS := build/.python-deps
+
+.PHONY: all main deps cosim test pytest signoff pending cases plots settle crossings clean
 
 all: main
 
-main: cosim
+main: deps cosim
 	$(PYTHON) -m ringclock.main --plot build/wakeup_tt.png
+
+# Install the Python packages that the measurements, plots and tests import
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)
 
 # The committed plot of the datasheet comes from the same run as the main job
-plots: cosim
+plots: deps cosim
 	$(PYTHON) -m ringclock.main --plot doc/wakeup_tt.png
 
 # vlnggen names its library after a .v source, so the .sv build is renamed
@@ -27,10 +39,10 @@ $(COSIM): rtl/ringclock_seq.sv bench/seq_cosim.sv
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim
+signoff: deps cosim layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -43,11 +55,11 @@ pending:
 	@cat signoff/pending
 
 # Long wake-up runs at the corners and crossings, outside CI
-settle: cosim
+settle: deps cosim
 	$(PYTHON) -m ringclock.settle --table doc/settling.rst
 
 # Block benches at the crossings of the ranges, outside CI
-crossings:
+crossings: deps
 	signoff sim bench/crossings.toml vtoi_loop vtoi_start rail_loop qfg_tau --out build/crossings -j 4 | tee build/crossings.log
 	$(PYTHON) -m ringclock.crossings build/crossings/spec/values.csv doc/crossings.rst
 
