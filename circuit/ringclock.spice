@@ -4,6 +4,7 @@
 .include trim_dac.spice
 .include rail_reg.spice
 .include qfg_ring.spice
+.include qfg_bias.spice
 .include level_shifter.spice
 .include clock_gate.spice
 
