@@ -13,20 +13,19 @@ XM2 pass_gate vref tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keeps XM1 saturated at 1.3 V
 XM4 pass_gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 
-* tail resistor, 5 R_u
-* The tail current is (vref - vgs) / 5 R_u, about 0.1 uA at typical, so the OTA needs no bias input.
+* tail resistor, 3 R_u
+* The tail current is (vref - vgs) / 3 R_u, about 0.15 uA at typical, so the OTA needs no bias input.
+* It sets how fast the pass gate follows a supply step, so it is not smaller.
 XRT1 tail tail1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, 400 kOhm
 XRT2 tail1 tail2 vss sky130_fd_pr__res_high_po W=0.35 L=401
-XRT3 tail2 tail3 vss sky130_fd_pr__res_high_po W=0.35 L=401
-XRT4 tail3 tail4 vss sky130_fd_pr__res_high_po W=0.35 L=401
-XRT5 tail4 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRT3 tail2 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
 XMT tail_switch pdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd switch, drop under 1 mV
 
 * raised tail while hold is high
-* hold shorts four of the five tail units, so the OTA slews the Miller capacitor about four times faster.
+* hold shorts two of the three tail units, so the OTA slews the Miller capacitor about three times faster.
 * The capacitor on tail1 makes the tail current fall over about 0.3 us when hold falls. A step lets the mirror lag and kicks vring by 13 mV.
 XMH tail1 hold tail_switch vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge into the tail
-XCS tail1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF with 320 kOhm
+XCS tail1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF with 270 kOhm
 
 * pass device and its pd switch
 XMS pass_source pd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 3 uA, slow
@@ -34,8 +33,10 @@ XMP vring pass_gate pass_source vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=
 XMG pass_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pass gate off in pd
 
 * Miller compensation
-XRZ pass_gate zero vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, zero near the output pole
-XCC zero vring sky130_fd_pr__cap_mim_m3_1 W=12 L=12.5 $ 0.3 pF
+* The Miller capacitor ties the pass gate to vring, so in a supply step the pass device sees the
+* whole step until the OTA moves its gate. A small capacitor and a larger tail keep that short.
+XRZ pass_gate zero vss sky130_fd_pr__res_high_po W=0.35 L=802 $ 2 R_u, zero near the output pole
+XCC zero vring sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF
 
 * divider, 5 R_u tapped at 3/5
 XRD1 vring divider1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, as in the V-to-I converter
