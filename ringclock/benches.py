@@ -9,17 +9,17 @@ from .waveform import WaveformError
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
-TRIM_STOP = 14e-6
-POINT_STOP = 15e-6
-RUN_STOP = 18e-6
-EVENTS_STOP = 29e-6
+TRIM_STOP = 16e-6
+POINT_STOP = 16e-6
+RUN_STOP = 19e-6
+EVENTS_STOP = 32e-6
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
 FREQUENCY_PROBES = ("clk_out", "clk_ok")
 
 # Supply profile of the step bench: 0.3 V steps in 1 us, each held 3 us, from clk_ok on
-STEP_START = 12e-6
-STEP_STOP = 29e-6
+STEP_START = 16e-6
+STEP_STOP = 32e-6
 STEP_PROFILES = {1.3: (1.6, 1.9, 1.6, 1.3), 1.6: (1.9, 1.6, 1.3, 1.6), 1.9: (1.6, 1.3, 1.6, 1.9)}
 
 
