@@ -35,18 +35,15 @@ Rail regulator (2.4 uA ring load)
    Divider                 5 R_u, 1.00                                         none
    ======================  ==================================================  ==========================================
 
-QFG ring and level shifter (idac 0.571 uA)
+QFG ring and level shifter (idac 0.571 uA, first cut)
+   The bias-line and stage rows were taken on the first cut's ring, whose starve devices and bias diodes were smaller. The replica and sink rows of the present QFG bias are in the QFG bias table below.
+
    ======================  ==================================================  ==========================================
    Branch                  Stack (V)                                           Margin
    ======================  ==================================================  ==========================================
    nfet bias line          DAC output, nfet_01v8 diode V_GS 0.656 (Vt 0.62)    the DAC keeps 0.64 V
    pfet bias copy          lvt diode V_SG 0.684 (Vt 0.61), mirror V_DS 0.316   0.25 V
                            (V_DSAT 0.065), footer 0.0005
-   nfet-gate replica       line 0.656, lvt pfet diode V_SG 0.452 (Vt 0.57),    0.12 V
-                           gate 0.204, sink V_DSAT 0.080
-   pfet-gate replica       lvt source V_SD 0.218 (V_DSAT 0.088), gate 0.782,   0.13 V
-                           nfet_01v8_lvt diode V_GS 0.466 (Vt 0.66) to vbp
-                           0.316
    Ring stage              lvt starve V_SG 0.684 (V_DSAT 0.082), lvt and nfet  0.86 V left for the switches
                            switches, nfet starve V_GS 0.656 (V_DSAT 0.064),
                            footer
@@ -62,6 +59,45 @@ Clock gate
    Reset ramp              long pfet_01v8 (L = 20) from vdd into 200 fF        releases 1.55 us after pd at slow,
                                                                                0.27 us at fast
    ======================  ==================================================  ==========================================
+
+QFG bias
+   The table was taken at ss, -20 C, 1.3 V, settled, code 14.
+
+      ======================  ==================================================  ==========================================
+      Branch                  Stack (V)                                           Margin
+      ======================  ==================================================  ==========================================
+      I_r feed                pd switch 0.001, feed unit V_SD 0.436 (V_SG 1.04),  feed unit in saturation, cascode V_SG 0.86
+                              cascode V_SD 1.23, sink diode V_GS 0.518 to vneg
+                              -0.883
+      vgn sink                V_DS 0.535 (V_GS 0.518, weak inversion)             V_DSAT near 0.1, 0.43 V left
+      vgp sink                V_DS 0.286 (vgp -0.597)                             0.19 V left
+      vgn replica             V_SG 0.946 from idac 0.598                          gate line 0.53 V above vneg
+      vgp replica             V_SG 0.943 from vbp 0.346                           gate line 0.29 V above vneg
+      Pump                    phases 0 to 1.04, flying nodes -0.96 to +0.12,      droop 0.08 V below the unloaded level
+                              vneg -0.883 (lowest -0.899)
+      ======================  ==================================================  ==========================================
+
+Stress on the negative rail
+---------------------------
+
+Largest voltage between any two terminals of every device on vneg or on another node below ground, at ff, 1.9 V, 85 C, from a transient that runs the ring, then asserts pd with vring and the bias lines collapsing. vneg is -0.80 V while running and still -0.61 V 8 us after pd. The deep n-well nfets count their well ring at vss as a terminal. The limit is 1.95 V.
+
+===================================  ===========  ==============
+Device                               Running (V)  Power-down (V)
+===================================  ===========  ==============
+XOA, XOB (pump output, deep n-well)  1.09         0.72
+XKA, XKB (pump clamp)                1.09         0.72
+XCFA, XCFB (flying capacitor)        1.00         0.73
+XCV, XDW (reservoir, well diode)     0.82         0.72
+XSD (sink diode)                     0.82         0.72
+XSN, XSP (sinks)                     0.82         0.72
+XRC (feed cascode)                   1.02         0.81
+XRF (I_r feed)                       1.31         1.62
+XRNR, XRPR (replicas)                0.72         0.67
+XRN, XRP (pairs)                     0.76         0.67
+===================================  ===========  ==============
+
+At ss, -20 C, 1.3 V the feed cascode is the worst at 1.24 V.
 
 Design failures
 ---------------
@@ -81,10 +117,8 @@ V-to-I supply dependence from the reference drop
 Gate-line loop unstable
    With the source follower alone the gate-line loop had a margin of -7 degrees. A feed-forward MIM capacitor from the reference drain to the gate line makes the reference pfet act as a diode at high frequency.
 
-Slow V-to-I start-up at high codes (open)
-   The start-up kick pulls the gate line to about 0.1 V and ends only once the reference drain has charged the 1.57 pF feed-forward capacitor to about 0.5 V. The reference then dumps about 18 uA into its drain, which rises to 2.08 V, and the gate-line follower lifts the gate line to 1.22 V, past its final 0.62 V. The follower then cuts off and the capacitor is recharged by a few hundred nanoamperes, so idac at code 31 settles within 1% in 6.72 us at typical and 5.95 us at slow against 5 us. Code 0 settles in 4.05 us. The row stays in signoff/pending.
-
-   A second attempt clamped the reference drain to vdd in power-down, added a release detector (a replica of the reference fingers on the gate line) and pulled the OTA bias up during the kick. It reached 4.72 us at typical and 3.10 us at fast, but 8.29 us at slow, and its latching detector gave the converter a second DC state in which the loop bench's operating point landed. It was not taken. A fix needs a start-up circuit with one DC solution and a faster set-point slew at slow.
+Slow V-to-I start-up (three attempts)
+   The first cut settled idac at code 31 within 1% in 6.72 us at typical, 5.95 us at slow and 4.62 us at fast (code 0: 4.05, 4.22 and 3.23 us). A second attempt, with the reference drain clamped to vdd in power-down, a latching release detector and a raised OTA bias during the kick, reached 4.72 us at typical and 3.10 us at fast but 8.29 us at slow, and its detector gave a second DC state. Waveforms of the first cut show four mechanisms. The reference drain sits at 0 V in power-down, so XCM starts charged to -vdd and the kick drags the drain and with it vset below ground. The bias copy then sees a large V_GS, the bias line jumps to about 1 V and the gate-line sink pulls the line to 0.1 V. The reference then carries 20 times its current, its drain is bootstrapped above vdd through XCM and the follower lifts the gate line to 1.2 V, where only the sink can bring it back. XSF also lifts fgate past its final value, so vset overshoots to 0.82 V and the 48 nA OTA slews it back at 0.1 V/us. The third attempt replaces the drain-triggered kick by the timer window with the diode landing described above, holds the drain at vdd in power-down, doubles the gate-line sink (280 nA, with a follower twice as wide so its V_GS and the reference headroom stay put) and enlarges XCM to 2.2 pF. With the schematic trim_dac and XCM of 34 x 34 um it settled within 4.60 us everywhere. The extracted trim_dac moved typical, code 31, to 5.11 us, and XCM of 33 x 33 um brings every corner back under 5 us with the margins given above.
 
 Slow OTA bias at pd release
    The bias line of the OTA tail and the gate-line sink is charged only by the 25 nA bias copy, so it comes up about 1.3 us after pd release at typical. Until then the set-point OTA has no tail and the gate line has no sink.
@@ -107,8 +141,8 @@ Slow rail wake-up at slow
 Thin rail margin with a small nulling resistor
    With a nulling resistor of 100 kOhm the margin at fast and 0.3 uA was 54 degrees. One R_u (400 kOhm) moves the zero near the output pole and gives 60 to 90 degrees at every corner and load.
 
-pfet_01v8 pseudo-resistors can't be biased
-   A tau near 1.2 us needs about 2 nA of forward current in each pseudo-resistor. At slow and -20 C a pfet_01v8 pair needs V_SG of 0.82 V (W/L 5/1) or 0.73 V (20/0.5) for 2 nA, while the nfet bias line sits at 0.66 V and the pfet bias line at 0.20 to 0.32 V, so the replica gate would have to go below ground. The nfet-side gates therefore use back-to-back pfet_01v8_lvt pairs with source-tied wells, and the pfet-side gates use nfet_01v8_lvt pairs whose replica gate rides about 0.45 V above the pfet bias line. This departs from the pfet_01v8 pseudo-resistor of the specification and is listed in signoff/pending.
+pfet_01v8 pseudo-resistors couldn't be biased from ground
+   A tau near 1.2 us needs about 2 nA of forward current in each pseudo-resistor. At slow and -20 C a pfet_01v8 pair needs V_SG of 0.82 V (W/L 5/1) or 0.73 V (20/0.5) for 2 nA, while the nfet bias line sits at 0.66 V and the pfet bias line at 0.20 to 0.32 V, so the replica gate must go below ground. The first cut used lvt and nfet pairs instead. The gate lines are now pulled below ground by deep n-well sinks into vneg, which a charge pump on the ring makes, so the pairs are pfet_01v8 as the specification asks.
 
 Untrimmed spread too wide
    With MIM-only node capacitance (6 x 6 um plates) the untrimmed frequency spread from slow to fast was 1.86, beyond the DAC range. Most of the node load is now thin-oxide gate capacitance (one nfet_01v8 and one lvt pfet of 2 x 2 um) plus a 3.3 x 3.3 um plate, because the oxide moves against the resistor at the corners. The spread of the ring on its own fell to 1.44.
@@ -140,3 +174,39 @@ Clock gate latch flipped by the solver
 
 clk_ok fell after clk_out when pd was asserted
    clk_ok fell only once pd had discharged the reset ramp and the isolation cell had switched, while pd reached clk_out through the level shifter's output gate in fewer stages. A pd edge in a clk_out high phase cut clk_out about 4 ns before clk_ok fell. clk_ok is now driven by an and2b_1 from pd and the isolated sequencer output, so it falls straight from pd, 0.6 to 0.7 ns ahead of clk_out at typical, and the isolation then holds it low until the sequencer counts again.
+
+Long bias diodes spread the corners
+   Bias diodes of one 10 x 10 um device (L = 10) against L = 2 starve devices moved the mirror ratio with the corner, and the untrimmed spread from ss to ff at 27 C grew from 1.44 to 1.62. Each diode and copy is now a stack of L = 2 segments, which brought the spread back to 1.37.
+
+Node duty cycle off 50%
+   With the larger starve devices the ring nodes sat high 52.4% of the period and clk_raw fell to 43.6% at slow. The pfet starve devices are now 9.6 um wide instead of 11.2, and the tap inverter pfet is L = 0.7, which gives 46 to 50% over the corners and crossings.
+
+Pump phases overlapped
+   With phase_b taken from phase_a through an inverter, both phases stood high for a few nanoseconds at every edge, and the output switches passed charge from the high flying node back into vneg, which stayed near -0.1 V. Long output switches (L = 4) did not help, because their gate capacitance between the two flying nodes cut the swing to 0.62 V. The phases are now a NOR pair that never overlaps high, with weak long clamps and L = 1 output switches.
+
+Well diode model injected current
+   The kit's p-well to deep n-well diode has a series resistance of 0.9 nOhm, and at the drawn area of about 150 um^2 it put microamperes of numerical current into vneg in a transient (Gear and trapezoidal alike), which held vneg at ground. The diode stays in the schematic at a token area and its 58 fF of junction capacitance is carried as an estimated load. Its leakage at 0.9 V reverse is far below the sink currents.
+
+Gate lines slewed for tens of microseconds
+   With the sinks at I_r / 4 each gate line (about 0.15 pF) moved at about 20 mV/us and had not settled by the bench's step. A feed boost while hold was high was tried. It poured its current into vneg before the ring started, so vneg went to +0.7 V and the gate lines followed, and it was removed. The sinks now carry 2 I_r and the gate lines settle within about 3 us of the pump.
+
+Trim code step spoiled the fit
+   A step from code 14 to 22 through the real DAC dipped idac by 11 mV and overshot by 20 mV before it settled in about 2 us, and the three-point fit gave negative or 24 us time constants. The bench steps a resistor-referenced current instead.
+
+Tail boost removed too fast
+   Dropping the set-point OTA's tail from 2 uA to 48 nA at the end of the window leaves its L = 8 mirror carrying the old current for about 0.1 us, which charges fgate up by 0.15 V and sends vset 20% high. A resistor-capacitor decay on the boost, a slower end of the window and a shorter mirror were tried and were worse, so the margin at code 31 still carries this bump.
+
+Zero-current state of the converter
+   The set-point OTA's cascodes take their gate from fgate, so with fgate at 0 V the OTA, the bias copy and the gate-line sink are all off. With its kick removed, the first cut stayed there through a 20 us supply ramp with pd low (idac 1.6 pA at typical). XSZ now holds fgate at about vref - 0.35 V. With the window removed, the same ramp brings idac only to 46 nA of its 455 nA after 40 us at typical and leaves it near zero at slow and -20 C, so the wake-up still relies on the window, which runs whenever pd falls.
+
+Power-down current through the header
+   The bias and OTA pfets have their n-wells on vddon, so in power-down vddon floats to about vdd - 0.7 V through their drain junctions. With XSZ and the timer resistor fed from vddon, 5 uA flowed into the fgate and timer clamps at fast. Both now hang from the pd inverter output.
+
+Gate line behind vdd in supply steps
+   The follower's body effect made the gate line lag vdd by 14 to 22 mV during a 0.3 V/us step, which moved the periods by -12% to +19% with an ideal rail. A follower in its own p-well tied to its source removed most of the lag but lowered the phase margin by 5 degrees and stretched the start-up to 6 to 8 us, so it was not taken. XCF, described above, brings the same case to about 5%. XCF needs the vset clamp in power-down, or the supply ramp lifts vset to 1.2 V and the start-up takes 5.6 us.
+
+Rail regulator supply rejection
+   With a Miller capacitor the rail moved by -12% and +9% in the steps. A capacitor from the pass gate to vdd lowered the phase margin without helping, a larger rail capacitor does not change the rejection below crossover, and cascode compensation needs far more current in the cascode than the 50 nA OTA has. The larger tail and smaller Miller capacitor halve the excursion. A 2 R_u tail halves it again at slow but leaves 40 degrees at fast and heavy load.
+
+Ring races during the start-up window (open)
+   The diode landing holds the reference at its own current plus the kick current, 3 to 9 times its final value, until the window closes. The block bench does not see this, but the whole circuit does: at typical, 85 C and code 24 the first 17 clk_raw periods were 81 to 450 ns instead of about 570 ns, so the sequencer counted its 16 cycles by 5.46 us (11.99 us with the first-cut converter in the same run), and the first gated period was 15.3% off at 85 C and 7.6% at -20 C against the 8% limit. A weaker kick keeps the landing near the final current but stretches the start-up to 6 to 8 us. The landing needs to stop near the final current while the pull-down stays strong, for example by switching the kick off with a small replica of the reference fingers compared against a copy of the set current. Until then the converter meets its block rows but not the wake-up rows of the macro. The 108 ns clk_out pulse counted as a runt in the same bench appears with the first-cut converter too.
