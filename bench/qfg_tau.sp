@@ -76,6 +76,20 @@ echo vgp = $&vgp_mean
 echo gate_line_ripple_mv = $&gate_line_ripple_mv
 echo vneg_ripple_mv = $&vneg_ripple_mv
 
+* name the gates by stage
+* The probes are written out in full, because signoff maps them onto the extracted
+* net names only where they appear literally in the deck.
+let gn1 = v(xdut.x1.gn)
+let gn2 = v(xdut.x2.gn)
+let gn3 = v(xdut.x3.gn)
+let gn4 = v(xdut.x4.gn)
+let gn5 = v(xdut.x5.gn)
+let gp1 = v(xdut.x1.gp)
+let gp2 = v(xdut.x2.gp)
+let gp3 = v(xdut.x3.gp)
+let gp4 = v(xdut.x4.gp)
+let gp5 = v(xdut.x5.gp)
+
 * fit each gate's mean to an exponential
 * A gate whose mean recovers less than 30% of the line step over the three windows has
 * a time constant of 5 us or more, where the three-point fit turns to noise, so it is
@@ -87,8 +101,8 @@ let offset_max = 0
 meas tran line_pre avg v(idac) from=$&tpre1 to=$&tpre2
 meas tran line_post avg v(idac) from=$&w2 to=$&w2e
 let step_n = abs(line_post - line_pre)
-foreach gate x1.gn x2.gn x3.gn x4.gn x5.gn
-  let diff = v(xdut.$gate) - v(idac)
+foreach gate gn1 gn2 gn3 gn4 gn5
+  let diff = $gate - v(idac)
   meas tran offset avg diff from=$&tpre1 to=$&tpre2
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e
@@ -115,8 +129,8 @@ end
 meas tran line_pre avg v(xdut.vbp) from=$&tpre1 to=$&tpre2
 meas tran line_post avg v(xdut.vbp) from=$&w2 to=$&w2e
 let step_p = abs(line_post - line_pre)
-foreach gate x1.gp x2.gp x3.gp x4.gp x5.gp
-  let diff = v(xdut.$gate) - v(xdut.vbp)
+foreach gate gp1 gp2 gp3 gp4 gp5
+  let diff = $gate - v(xdut.vbp)
   meas tran offset avg diff from=$&tpre1 to=$&tpre2
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e

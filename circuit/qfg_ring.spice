@@ -10,8 +10,9 @@ XMNS nm gn vlow vss sky130_fd_pr__nfet_01v8 L=2 W=5.6 nf=1 ad=1.62 as=1.62 pd=11
 
 * node capacitance
 * Most of the node load is gate oxide, whose corner moves against the resistor and
-* MIM corners, so the untrimmed spread stays inside the DAC range.
-XCN out vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 $ sets the landing code at typical
+* MIM corners, so the untrimmed spread stays inside the DAC range. XCN is the
+* smallest plate, because the drawn node adds about 25 fF of wiring.
+XCN out vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ sets the landing code at typical
 XGN vss out vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGP vring out vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -28,11 +29,6 @@ XCRP gp vring sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 $ gate swing about 0.1 V pe
 XRP1 vbp vgp midp midp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP2 gp vgp midp midp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP gp preset vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-Cwo out vss 2f
-Cwn gn vss 1f
-Cwp gp vss 1f
 .ends qfg_ring_stage
 
 .subckt qfg_ring vdd vss vring idac pd preset osc vgn vgp
@@ -85,11 +81,4 @@ X5 vring vss vlow n4 n5 idac vbp vgn vgp preset qfg_ring_stage
 * tap inverter
 XTP osc n5 vring vring sky130_fd_pr__pfet_01v8_lvt L=0.7 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak beside the nfet, so the threshold sits at mid-rail
 XTN osc n5 vlow vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
-
-* wire loads
-Cwb idac vss 5f
-Cwp vbp vss 5f
-Cwl vlow vss 5f
-Cwgn vgn vss 3f
-Cwgp vgp vss 3f
 .ends qfg_ring
