@@ -2,17 +2,21 @@
 
 niptag_ringclock is a 2.00 MHz clock macro for a passive UHF RFID sensor tag on SKY130, built at transistor level. It runs from the tag's rectified, limited supply (1.3 to 1.9 V), powers down fully between reader commands, and wakes into a counted, glitch-free clock. It is trimmed once at 27 C and 1.6 V and is designed to hold 2.00 MHz within 8% over supply and -20 to 85 C.
 
-Its frequency is set by a five-stage current-starved ring whose starving gates are quasi-floating: each gate is coupled through a MIM capacitor from the node that drives its stage and rests at its bias line through a pseudo-resistor, so the starving device is boosted during its own edge and idles at low bias between edges. The ring current comes from a V-to-I converter on the tag's 0.6 V reference and a res_high_po resistor, scaled by a 5-bit trim DAC. The ring rail is regulated to the same reference times a divider of the same unit resistor, so the reference and the supply cancel from the frequency.
+Its frequency is set by a five-stage current-starved ring whose starving gates are quasi-floating: each gate is coupled through a MIM capacitor from the node that drives its stage and rests at its bias line through a back-to-back pair of pfet_01v8 pseudo-resistors, so the starving device is boosted during its own edge and idles at low bias between edges. The pairs' gate lines sit below ground, on replicas sunk into a negative rail that a small charge pump, clocked by the ring itself, makes. The ring current comes from a V-to-I converter on the tag's 0.6 V reference and a res_high_po resistor, scaled by a 5-bit trim DAC. The ring rail is regulated to the same reference times a divider of the same unit resistor, so the reference and the supply cancel from the frequency.
 
 ```
- vref ──┬──► vtoi ──gate_line──► trim_dac ──idac──► qfg_ring ──osc──► level_shifter ──clk_raw──┬──► clock_gate ──► clk_out
-        │   (OTA, lvt follower,   (pfet reference,    (bias lines,       (cross-coupled,           │   (dlclkp_1 gate,
-        │    R_set = 3 R_u,        base of 34 units,   five QFG stages,   output NOR)              │    drivers,
-        │    gate-line follower,   binary units        presets)                                    │    isolation,     ──► clk_ok
-        │    start-up)             1 to 16)              ▲ vring                                   │    header, reset)
-        └──► rail_reg ───────────────────────────────────┘                                        │        ▲  │
-             (OTA, lvt pass device, Miller compensation, 5 R_u divider, 2 pF)                      └──► ringclock_seq
-                                                                                                  hold, clk_en, clk_ok
+ vref ──┬──► vtoi ──gate_line──┬──► trim_dac ──idac──► qfg_ring ──osc──┬──► level_shifter ──clk_raw──┬──► clock_gate ──► clk_out
+        │   (OTA, lvt follower,│   (pfet reference,    (bias stacks,     │   (cross-coupled,           │   (dlclkp_1 gate,
+        │    R_set = 3 R_u,    │    base of 34 units,   five QFG stages, │    output NOR)              │    drivers,
+        │    gate-line         │    binary units        pfet_01v8 pairs, │                             │    isolation,     ──► clk_ok
+        │    follower, timed   │    1 to 16)            replicas,        │                             │    header, reset)
+        │    start-up window)  │                        presets)         │                             │        ▲  │
+        │                      │                          ▲ vring  ▲ vgn, vgp                          └──► ringclock_seq
+        │                      └──────────────────────────┼──► qfg_bias ◄┘                                 hold, clk_en, clk_ok
+        │                                                 │   (ring-clocked pump to vneg,
+        └──► rail_reg ────────────────────────────────────┘    deep n-well sinks, I_r feed
+             (OTA, lvt pass device, Miller compensation,        through a cascode)
+              5 R_u divider, 2 pF)
  pd and trim4..trim0 are vdd-level pins; pd opens a power-down switch in every branch
 ```
 
