@@ -3,7 +3,16 @@ niptag_ringclock datasheet
 
 niptag_ringclock is a 2.00 MHz clock macro for passive UHF RFID sensor tags on SKY130. It runs from the tag's rectified and limited supply, powers down fully between reader commands, and wakes into a counted, glitch-free clock. A five-stage current-starved ring runs from a regulated 1.0 V rail. Its current is set by a V-to-I converter from the tag's 0.6 V bandgap reference and a res_high_po resistor, and scaled by a 5-bit trim DAC. The ring rail is the same reference multiplied by a divider of the same unit resistor, so the reference voltage and the supply cancel from the frequency, which is set by resistance and capacitance alone.
 
-Every starving gate of the ring is quasi-floating. It is coupled through a MIM capacitor from the node that drives its stage and rests at its bias line through a pseudo-resistor, so each starving device is boosted during its own edge and idles at low bias between edges.
+Every starving gate of the ring is quasi-floating. It is coupled through a MIM capacitor from the node that drives its stage and rests at its bias line through a back-to-back pair of pfet_01v8 pseudo-resistors, so each starving device is boosted during its own edge and idles at low bias between edges. The gate's mean follows its bias line with a time constant of 0.5 to 5 us.
+
+QFG bias
+--------
+
+A pfet_01v8 pair passes the few nanoamperes that set its resistance only with its gate well below the bias line, and at the slow corner that is below ground. The pairs' gates therefore share two gate lines, vgn for the nfet-side pairs and vgp for the pfet-side ones. Each gate line is the gate and drain of a replica of four pair units whose source is its bias line, so the pairs follow the replica over supply, temperature and process. A sink pulls twice I_r out of each replica into a negative rail, vneg, where I_r is one trim DAC unit taken from the V-to-I gate line through a cascode.
+
+vneg is made inside the macro by a two-phase charge pump whose phases are driven from the ring tap on the ring rail. It sits near -0.8 V while the ring runs and never falls below -1.0 V. Every node below ground touches only pfet gates, p+ diffusion in n-wells at 0 V or above, and the p-well of a deep n-well that holds the sinks, so no junction of the tag's substrate is forward biased. No device sees more than 1.62 V between any two terminals at 1.9 V.
+
+The pump starts with the ring, and the gate lines settle within a few microseconds. Until the sequencer releases hold at the 4th ring cycle, every QFG gate is held on its bias line by a preset switch. In power-down the pump stops and I_r is cut at vdd, and vneg leaks back toward ground within tens of microseconds. A wake-up may start with vneg still negative, and the macro then starts in the same way.
 
 Ports
 -----
