@@ -13,7 +13,7 @@ DEPS := build/.python-deps
 
 all: main
 
-main: deps cosim
+main: deps cosim extract
 	$(PYTHON) -m ringclock.main --plot build/wakeup_tt.png
 
 # Install the Python packages that the measurements, plots and tests import
@@ -27,7 +27,7 @@ $(DEPS): requirements.txt
 cosim: $(COSIM)
 
 # The committed plot of the datasheet comes from the same run as the main job
-plots: deps cosim
+plots: deps cosim extract
 	$(PYTHON) -m ringclock.main --plot doc/wakeup_tt.png
 
 # vlnggen names its library after a .v source, so the .sv build is renamed
@@ -55,7 +55,7 @@ pending:
 	@cat signoff/pending
 
 # Long wake-up runs at the corners and crossings, outside CI
-settle: deps cosim
+settle: deps cosim extract
 	$(PYTHON) -m ringclock.settle --table doc/settling.rst
 
 # Block benches at the crossings of the ranges, outside CI
@@ -74,7 +74,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := trim_dac qfg_ring
 
-.PHONY: layout layout-snapshots
+.PHONY: layout extract layout-snapshots
 
 layout:
 	@mkdir -p build/layout
@@ -85,6 +85,10 @@ layout:
 	  grep '^layout:' build/layout/$$cell.log; \
 	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
+
+# Extracted netlists of the drawn blocks, for runs outside signoff
+extract: layout
+	signoff extract signoff/ringclock.toml $(LAYOUTS)
 
 # The snapshots in doc/ are committed, so they are remade only on request
 layout-snapshots: layout

@@ -37,7 +37,7 @@ def main(argv=None):
 
     began = time.time()
     setup = Setup.standalone(args.out, "tt", TRIM_VDD, TRIM_TEMP)
-    print(f"schematic at tt, {TRIM_VDD} V, {TRIM_TEMP:g} C; runs in {setup.folder}", flush=True)
+    print(f"tt, {TRIM_VDD} V, {TRIM_TEMP:g} C, trim DAC and QFG ring from their extracted layout; runs in {setup.folder}", flush=True)
     code = trimmed(setup).code
 
     # Wake up at the trimmed code
@@ -57,7 +57,7 @@ def main(argv=None):
     print(f"whole-circuit transient of {RUN_STOP * 1e6:g} us took {seconds:.1f} s; all runs {time.time() - began:.0f} s")
 
     path = Path(args.plot) if args.plot else setup.folder / "wakeup_tt.png"
-    plot(wave, TRIM_VDD, path, f"wake-up at tt, {TRIM_VDD} V, {TRIM_TEMP:g} C, code {code} (schematic, make)")
+    plot(wave, TRIM_VDD, path, f"wake-up at tt, {TRIM_VDD} V, {TRIM_TEMP:g} C, code {code} (extracted core, make)")
     print(f"plot             {path}")
     return 0
 

@@ -13,6 +13,8 @@ PROBES = ("pd", "clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n", "xdut.hold")
 T_RELEASE = 1e-6
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_1",)
+DRAWN = ("trim_dac", "qfg_ring")
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 class SimulationError(RuntimeError):
@@ -45,10 +47,12 @@ class Setup:
         return cls(os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""))
 
     @classmethod
-    def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0, rescap="typical"):
+    def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0, rescap="typical", extracted=EXTRACTED):
         """A setup from the kit's models and the project's own files, for runs outside signoff.
 
-        rescap is "typical", "high" or "low", for the resistors and capacitors together.
+        rescap is "typical", "high" or "low", for the resistors and capacitors together. The drawn blocks come from
+        their extracted netlists in the folder extracted (written by `make extract`), or from their schematics where
+        extracted is None.
         """
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -66,7 +70,14 @@ class Setup:
                    f".include {models}/rescap/res_{rescap}__cap_{rescap}.spice",
                    f".include {models}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
                    f".temp {temp}", f".param vdd={vdd}", ".param vref=0.6", ""]
-        cells = [f'.include "{ROOT}/circuit/{leaf}.spice"' for leaf in LEAVES]
+        cells = []
+        for leaf in LEAVES:
+            source = ROOT / "circuit" / f"{leaf}.spice"
+            if extracted is not None and leaf in DRAWN:
+                source = Path(extracted) / f"{leaf}.spice"
+                if not source.is_file():
+                    raise SimulationError(f"{source} is missing; run make extract first")
+            cells.append(f'.include "{source}"')
         cells.append(f'.include "{KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
         netlist = folder / "cells.spice"
         netlist.write_text("\n".join(cells) + "\n")
