@@ -11,7 +11,7 @@ from .simulate import ROOT, Setup, SimulationError
 
 LATER = 50e-6
 WINDOW = 2e-6
-STOP = 64e-6
+STOP = 68e-6
 
 # name, process, resistors and capacitors, vdd, temperature
 CONDITIONS = (
