@@ -70,35 +70,40 @@ The datasheet (doc/datasheet.rst) describes operation, power-down and the trim p
 
 ## Getting started
 
-The project needs the tools of this machine's image: ngspice 45 with its d_cosim code model and `ngspice vlnggen`, Verilator, the SKY130 PDK under $PDK_ROOT (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3 with numpy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the tools of this machine's image: ngspice 45 with its d_cosim code model and `ngspice vlnggen`, Verilator, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off and a tool that the project needs: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. The Python packages (numpy, matplotlib, pytest) are installed by the make targets from requirements.txt.
 
-Two commands do all the work on a fresh machine:
+Two commands do all the set-up and the work on a fresh machine:
 
 ```
 make         # wake-up simulation at typical: prints frequency, wake-up time and current, writes build/wakeup_tt.png
 make test    # the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make` builds the sequencer's cosimulation library from rtl/ringclock_seq.sv, runs a trim search at tt, 1.6 V and 27 C and then one 25 us whole-circuit transient from pd release at the trimmed code, and prints what it measured. `make test` is what CI runs (.ci/run, which also installs the Python packages). To run one bench at one corner while working, use `signoff sim signoff/ringclock.toml BENCH --corner tt`.
+`make` installs the Python packages, builds the sequencer's cosimulation library from rtl/ringclock_seq.sv, draws and extracts the trim DAC and the QFG ring, runs a trim search at tt, 1.6 V and 27 C and then one whole-circuit transient from pd release at the trimmed code, and prints what it measured. `make test` is what CI runs (.ci/run). To run one bench at one corner while working, use `signoff sim signoff/ringclock.toml BENCH --corner tt`.
+
+Runs too long for CI are make targets whose results are committed in doc/: `make settle` (a long wake-up at each corner and crossing, doc/settling.rst) and `make crossings` (each block bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst).
 
 ![Wake-up at typical](doc/wakeup_tt.png)
 
-The plot is written by `make` (ringclock/main.py) from the schematic of every block, at tt, 1.6 V and 27 C. It shows pd, clk_ok and clk_out from power-down to the running clock.
+The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C. It shows pd, clk_ok and clk_out from power-down to the running clock.
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
-| circuit/ | one SPICE subcircuit a block (vtoi, trim_dac, rail_reg, qfg_ring, level_shifter, clock_gate) and circuit/ringclock.spice, which wires them |
+| circuit/ | one SPICE subcircuit a block (vtoi, trim_dac, rail_reg, qfg_ring, qfg_bias, level_shifter, clock_gate) and circuit/ringclock.spice, which wires them |
+| layout/ | Magic Tcl scripts that draw the trim DAC and the QFG ring from the kit's device generators, and the snapshot script of the layout plots |
 | rtl/ringclock_seq.sv | the wake-up sequencer |
-| bench/ | plain ngspice decks of the block benches, the whole-circuit testbench body and the sequencer's d_cosim wrapper |
-| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts), the trim search, and the command benches that signoff runs |
-| tests/ | pytest tests of the measurements and the trim search; tests/cases/ holds synthetic waveforms written by tests/cases/make_cases.py |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
-| doc/ | datasheet, design notes (headroom and design failures), design review table |
+| bench/ | plain ngspice decks of the block benches, the whole-circuit testbench body, the sequencer's d_cosim wrapper, and the configuration of the crossing runs |
+| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts), the trim search, the command benches that signoff runs, and the settling and crossing runs |
+| tests/ | pytest tests of the measurements and the trim search; tests/cases/ holds synthetic waveforms written by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
+| signoff/ | the sign-off configurations (ringclock of kind models, trim_dac and qfg_ring of kind analog), the locked limits, and the pending list |
+| doc/ | datasheet, design notes (headroom, stress and design failures), layout notes, design review table, generated tables of the settling and crossing runs, and plots |
 
 ## Benches
 
-Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current) are command benches in ringclock/benches.py. Each first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then simulates the macro with its sequencer from an operating point in power-down. Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/.
+Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step) are command benches in ringclock/benches.py. Each first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then simulates the macro with its sequencer from an operating point in power-down. Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase and asserts it again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml.
+
+The trim search reads clk_raw, which clk_out repeats cycle for cycle once clk_ok is high, and runs at ngspice's default charge tolerance. Every run that judges clk_out runs at chgtol=1e-16, because the clock gate's latch otherwise flips in the solver (see the design notes).
 
 The sequencer runs in every whole-circuit bench as its Verilated RTL through d_cosim, and its outputs reach the analog through kit cells on its switched rail. Its own flip-flops are not on transistors yet, so the current figures leave out their share.
