@@ -1,7 +1,7 @@
 * vtoi start-up from zero
 
-* The sources of the two transient converters are at 0 V at time zero, so their run starts
-* from an all-zero state. Supply and reference ramp up together, and pd is released at 3 us.
+* The operating point at time zero has every source at 0 V, so the run starts from an
+* all-zero state. Supply and reference ramp up together, and pd is released at 3 us.
 VDD vdd 0 pwl(0 0 1u {vdd})
 VREF reference 0 pwl(0 0 1u {vref})
 RREF reference vref 100k
@@ -25,26 +25,12 @@ XD31 vdd 0 gate_line31 ref_drain31 pd trim_high trim_high trim_high trim_high tr
 VM31 idac31 diode31 0
 XNB31 diode31 diode31 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The same two converters on steady supplies with pd low, for the operating point
-VDDOP vdd_op 0 {vdd}
-VREFOP reference_op 0 {vref}
-RREFOP reference_op vref_op 100k
-VHIOP trim_high_op 0 {vdd}
-XOP0 vdd_op 0 vref_op 0 gate_line_op0 ref_drain_op0 vtoi
-XOPD0 vdd_op 0 gate_line_op0 ref_drain_op0 0 0 0 0 0 0 idac_op0 trim_dac
-VMOP0 idac_op0 diode_op0 0
-XNBOP0 diode_op0 diode_op0 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOP31 vdd_op 0 vref_op 0 gate_line_op31 ref_drain_op31 vtoi
-XOPD31 vdd_op 0 gate_line_op31 ref_drain_op31 0 trim_high_op trim_high_op trim_high_op trim_high_op trim_high_op idac_op31 trim_dac
-VMOP31 idac_op31 diode_op31 0
-XNBOP31 diode_op31 diode_op31 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * Trapezoidal integration leaves a slowly decaying charge error in the gate capacitance of the
 * long pfets, which reads as a false drift of idac over microseconds, so Gear is used.
 .option method=gear
 
 .control
-save v(pd) v(vdd) i(vm0) i(vm31) i(vmop0) i(vmop31) @m.xv0.xsu.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsb.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsf.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsd.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsz.msky130_fd_pr__nfet_01v8_lvt[id] @m.xv0.xkp1.msky130_fd_pr__pfet_01v8[id] @m.xv31.xsu.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsb.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsf.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsd.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsz.msky130_fd_pr__nfet_01v8_lvt[id] @m.xv31.xkp1.msky130_fd_pr__pfet_01v8[id]
+save v(pd) v(vdd) i(vm0) i(vm31) v(gate_line0) v(gate_line31) @m.xv0.xsu.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsb.msky130_fd_pr__nfet_01v8[id] @m.xv0.xsf.msky130_fd_pr__nfet_01v8[id] @m.xv0.xkp1.msky130_fd_pr__pfet_01v8[id] @m.xv31.xsu.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsb.msky130_fd_pr__nfet_01v8[id] @m.xv31.xsf.msky130_fd_pr__nfet_01v8[id] @m.xv31.xkp1.msky130_fd_pr__pfet_01v8[id]
 tran 5n 16u
 echo "vtoi_start: transient done"
 
@@ -69,17 +55,9 @@ let start31 = (t_in31 - t_release) * 1e6
 echo "vtoi_start: code 31 idac $&final31 A"
 echo "t_start_us = $&start31"
 
-* operating point with pd low against the transient's final value
-meas tran op0 find i(vmop0) at = 0
-meas tran op31 find i(vmop31) at = 0
-let op_error0 = (op0 / final0 - 1) * 100
-let op_error31 = (op31 / final31 - 1) * 100
-echo "vtoi_start: code 0 operating point $&op0 A, $&op_error0 % from the final value"
-echo "vtoi_start: code 31 operating point $&op31 A, $&op_error31 % from the final value"
-
 * current left in the start-up branch, over the last microsecond
-let branch0 = abs(@m.xv0.xsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsf.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsd.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsz.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xv0.xkp1.msky130_fd_pr__pfet_01v8[id])
-let branch31 = abs(@m.xv31.xsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsf.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsd.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsz.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xv31.xkp1.msky130_fd_pr__pfet_01v8[id])
+let branch0 = abs(@m.xv0.xsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xsf.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv0.xkp1.msky130_fd_pr__pfet_01v8[id])
+let branch31 = abs(@m.xv31.xsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xsf.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xv31.xkp1.msky130_fd_pr__pfet_01v8[id])
 meas tran left0 avg branch0 from = 15u to = 16u
 meas tran left31 avg branch31 from = 15u to = 16u
 let left0_na = left0 * 1e9

@@ -35,54 +35,28 @@ XM3 ota_mirror ota_mirror vddon vddon sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 a
 XM4 fgate ota_mirror vddon vddon sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCC fgate vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ dominant pole, 75 degrees
 
-* supply feed-forward
-* The follower's body effect makes the gate-line loop recharge XCM whenever vdd moves, which
-* leaves the gate line lagging vdd by about 20 mV in a 0.3 V/us step. XCF draws the same charge
-* from vdd through the follower, so the reference pfet does not have to supply it.
-XCF vset vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-
 * gate-line follower
 * XCM closes the gate-line loop at high frequency around the follower, so the reference
 * pfet acts as a diode there. Its size and the sink current set the phase margin.
-XMS vddon ref_drain gate_line vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ V_GS near 0.65 V leaves 0.25 to 0.45 V on the reference pfet
-XMSK gate_line bias_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 280 nA, so the line slews down fast enough at wake-up
-XCM ref_drain gate_line sky130_fd_pr__cap_mim_m3_1 W=33 L=33 $ 2.2 pF
+XMS vddon ref_drain gate_line vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ V_GS near 0.65 V leaves 0.25 to 0.45 V on the reference pfet
+XMSK gate_line bias_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 140 nA
+XCM ref_drain gate_line sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * start-up
-* XSZ holds fgate at no less than about vref - 0.35 V while pd is low, so the cascoded
-* set-point OTA can't rest with every current at zero. It is off once fgate is up.
-XSZ pdb vref fgate vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* start-up window
-* kick is high for a fixed time after pd release, set by XRT and XCT (about 1 us at typical,
-* 1.5 us at slow). Its only DC state is low, so the window can't latch.
-XRT pdb timer vss sky130_fd_pr__res_high_po W=0.35 L=1203
-XCT timer vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
-XTC timer pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kick is high from pd release until ref_drain rises, that is until the reference conducts.
 XKP1 kick_mid pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKP2 kick timer kick_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP2 kick ref_drain kick_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ not lvt, so it stays off with 0.3 V on it at fast
 XKN1 kick pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKN2 kick timer vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the window closes over about 0.1 us
-
-* gate-line pull-down with a diode landing
-* During the window XMD ties the reference drain one V_GS above the gate line, so the
-* reference pfet acts as a diode and the pull-down stops by itself where the pfet carries the
-* kick current. XCM is then charged near its working voltage when the window closes.
-XMD ref_drain ref_drain diode_source vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XSD diode_source kick gate_line vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSU kick_source kick vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRK gate_line kick_source vss sky130_fd_pr__res_high_po W=0.35 L=201 $ half an R_u, 6 to 9 uA at first, 1 to 4 uA at the landing
-
-* set-point OTA during the window
+XKN2 kick ref_drain vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU gate_line kick vss vss sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 5 uA or more at slow
+XSB tail1 kick vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSF vddon kick fgate vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSB tail1 kick vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA of tail, so the OTA overrides XSF
 
 * power-down clamps
 XGPU gate_line pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLF fgate pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLN bias_n pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCLD ref_drain pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ XCM starts uncharged, not at -vdd
-XCLS vset pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ else XCF lifts vset with the supply ramp
+XCLD ref_drain pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLP bias_p pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
@@ -91,7 +65,5 @@ Cw2 fgate vss 3f
 Cw3 bias_n vss 3f
 Cw4 bias_p vss 2f
 Cw5 kick vss 2f
-Cw7 timer vss 2f
-Cw8 diode_source vss 2f
 Cw6 ota_mirror vss 2f
 .ends vtoi
