@@ -118,7 +118,7 @@ Gate-line loop unstable
    With the source follower alone the gate-line loop had a margin of -7 degrees. A feed-forward MIM capacitor from the reference drain to the gate line makes the reference pfet act as a diode at high frequency.
 
 Slow V-to-I start-up (three attempts)
-   The first cut settled idac at code 31 within 1% in 6.72 us at typical, 5.95 us at slow and 4.62 us at fast (code 0: 4.05, 4.22 and 3.23 us). A second attempt, with the reference drain clamped to vdd in power-down, a latching release detector and a raised OTA bias during the kick, reached 4.72 us at typical and 3.10 us at fast but 8.29 us at slow, and its detector gave a second DC state. Waveforms of the first cut show four mechanisms. The reference drain sits at 0 V in power-down, so XCM starts charged to -vdd and the kick drags the drain and with it vset below ground. The bias copy then sees a large V_GS, the bias line jumps to about 1 V and the gate-line sink pulls the line to 0.1 V. The reference then carries 20 times its current, its drain is bootstrapped above vdd through XCM and the follower lifts the gate line to 1.2 V, where only the sink can bring it back. XSF also lifts fgate past its final value, so vset overshoots to 0.82 V and the 48 nA OTA slews it back at 0.1 V/us. The third attempt replaces the drain-triggered kick by the timer window with the diode landing described above, holds the drain at vdd in power-down, doubles the gate-line sink (280 nA, with a follower twice as wide so its V_GS and the reference headroom stay put) and enlarges XCM to 2.2 pF. With the schematic trim_dac and XCM of 34 x 34 um it settled within 4.60 us everywhere. The extracted trim_dac moved typical, code 31, to 5.11 us, and XCM of 33 x 33 um brings every corner back under 5 us with the margins given above.
+   The first cut settled idac at code 31 within 1% in 6.72 us at typical, 5.95 us at slow and 4.62 us at fast (code 0: 4.05, 4.22 and 3.23 us). A second attempt, with the reference drain clamped to vdd in power-down, a latching release detector and a raised OTA bias during the kick, reached 4.72 us at typical and 3.10 us at fast but 8.29 us at slow, and its detector gave a second DC state. Waveforms of the first cut show four mechanisms. The reference drain sits at 0 V in power-down, so XCM starts charged to -vdd and the kick drags the drain and with it vset below ground. The bias copy then sees a large V_GS, the bias line jumps to about 1 V and the gate-line sink pulls the line to 0.1 V. The reference then carries 20 times its current, its drain is bootstrapped above vdd through XCM and the follower lifts the gate line to 1.2 V, where only the sink can bring it back. XSF also lifts fgate past its final value, so vset overshoots to 0.82 V and the 48 nA OTA slews it back at 0.1 V/us. The third attempt replaces the drain-triggered kick by the timer window with the diode landing described above, holds the drain at vdd in power-down, doubles the gate-line sink (280 nA, with a follower twice as wide so its V_GS and the reference headroom stay put) and enlarges XCM to 2.2 pF. With the schematic trim_dac and XCM of 34 x 34 um it settled within 4.60 us everywhere. The extracted trim_dac moved typical, code 31, to 5.11 us, and XCM of 33 x 33 um brought every corner back under 5 us, by 4 ns at typical and code 31. In the whole circuit, though, the ring raced during the window (see below), so the third attempt was not taken and the converter is back at the first cut, which settles idac at code 31 in 8.27 us at typical with the drawn DAC. vtoi_startup stays in signoff/pending after three recorded attempts.
 
 Slow OTA bias at pd release
    The bias line of the OTA tail and the gate-line sink is charged only by the 25 nA bias copy, so it comes up about 1.3 us after pd release at typical. Until then the set-point OTA has no tail and the gate line has no sink.
@@ -193,23 +193,23 @@ Gate lines slewed for tens of microseconds
 Trim code step spoiled the fit
    A step from code 14 to 22 through the real DAC dipped idac by 11 mV and overshot by 20 mV before it settled in about 2 us, and the three-point fit gave negative or 24 us time constants. The bench steps a resistor-referenced current instead.
 
-Tail boost removed too fast
+Tail boost removed too fast (third start-up attempt, not taken)
    Dropping the set-point OTA's tail from 2 uA to 48 nA at the end of the window leaves its L = 8 mirror carrying the old current for about 0.1 us, which charges fgate up by 0.15 V and sends vset 20% high. A resistor-capacitor decay on the boost, a slower end of the window and a shorter mirror were tried and were worse, so the margin at code 31 still carries this bump.
 
-Zero-current state of the converter
+Zero-current state of the converter (third start-up attempt, not taken)
    The set-point OTA's cascodes take their gate from fgate, so with fgate at 0 V the OTA, the bias copy and the gate-line sink are all off. With its kick removed, the first cut stayed there through a 20 us supply ramp with pd low (idac 1.6 pA at typical). XSZ now holds fgate at about vref - 0.35 V. With the window removed, the same ramp brings idac only to 46 nA of its 455 nA after 40 us at typical and leaves it near zero at slow and -20 C, so the wake-up still relies on the window, which runs whenever pd falls.
 
-Power-down current through the header
+Power-down current through the header (third start-up attempt, not taken)
    The bias and OTA pfets have their n-wells on vddon, so in power-down vddon floats to about vdd - 0.7 V through their drain junctions. With XSZ and the timer resistor fed from vddon, 5 uA flowed into the fgate and timer clamps at fast. Both now hang from the pd inverter output.
 
-Gate line behind vdd in supply steps
+Gate line behind vdd in supply steps (third start-up attempt, not taken)
    The follower's body effect made the gate line lag vdd by 14 to 22 mV during a 0.3 V/us step, which moved the periods by -12% to +19% with an ideal rail. A follower in its own p-well tied to its source removed most of the lag but lowered the phase margin by 5 degrees and stretched the start-up to 6 to 8 us, so it was not taken. XCF, described above, brings the same case to about 5%. XCF needs the vset clamp in power-down, or the supply ramp lifts vset to 1.2 V and the start-up takes 5.6 us.
 
 Rail regulator supply rejection
    With a Miller capacitor the rail moved by -12% and +9% in the steps. A capacitor from the pass gate to vdd lowered the phase margin without helping, a larger rail capacitor does not change the rejection below crossover, and cascode compensation needs far more current in the cascode than the 50 nA OTA has. The larger tail and smaller Miller capacitor halve the excursion. A 2 R_u tail halves it again at slow but leaves 40 degrees at fast and heavy load.
 
-Ring races during the start-up window (open)
-   The diode landing holds the reference at its own current plus the kick current, 3 to 9 times its final value, until the window closes. The block bench does not see this, but the whole circuit does: at typical, 85 C and code 24 the first 17 clk_raw periods were 81 to 450 ns instead of about 570 ns, so the sequencer counted its 16 cycles by 5.46 us (11.99 us with the first-cut converter in the same run), and the first gated period was 15.3% off at 85 C and 7.6% at -20 C against the 8% limit. A weaker kick keeps the landing near the final current but stretches the start-up to 6 to 8 us. The landing needs to stop near the final current while the pull-down stays strong, for example by switching the kick off with a small replica of the reference fingers compared against a copy of the set current. Until then the converter meets its block rows but not the wake-up rows of the macro. The 108 ns clk_out pulse counted as a runt in the same bench appears with the first-cut converter too.
+Ring raced during the start-up window
+   The diode landing holds the reference at its own current plus the kick current, 3 to 9 times its final value, until the window closes. The block bench does not see this, but the whole circuit does: at typical, 85 C and code 24 the first 17 clk_raw periods were 81 to 450 ns instead of about 570 ns, so the sequencer counted its 16 cycles by 5.46 us (11.99 us with the first-cut converter in the same run), and the first gated period was 15.3% off at 85 C and 7.6% at -20 C against the 8% limit. A weaker kick keeps the landing near the final current but stretches the start-up to 6 to 8 us. The landing needs to stop near the final current while the pull-down stays strong, for example by switching the kick off with a small replica of the reference fingers compared against a copy of the set current. Until then the converter meets its block rows but not the wake-up rows of the macro. The 108 ns clk_out pulse counted as a runt in the same bench appears with the first-cut converter too. The whole-circuit runs at fast then showed the same race, clk_ok 2.7 us after release at 27 C and 1.9 V and a frequency 34% off at clk_ok, so the converter was returned to the first cut. A fix must end the kick on a replica of the reference reaching the set current.
 
 Frequency drift over temperature after the pfet_01v8 pairs (open)
    With the pfet_01v8 pseudo-resistors and the sizes that brought the mismatch down, the ring fed with a fixed 640 nA on an ideal 1.0 V rail (bench/ring_bias.sp, tt) moved from 27 C by +8.4% at -20 C and -12.3% at 85 C, against -1.3% at 85 C for the first cut's ring. With the resistor's own -3% at 85 C, the whole macro lands about 15% low at 85 C and about 9% high at -20 C, so freq_error and first_period miss, and the supply-step row misses at fast. The first cut's sizes with the new pairs gave -8.0% at 85 C, and the same ring with its presets held closed (no boost) gave -9.3% against -3.1% for the first cut, so both the boost and the plain starved stage lost their balance.
