@@ -60,7 +60,7 @@ settle: deps cosim extract
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: deps
-	signoff sim bench/crossings.toml vtoi_loop vtoi_start rail_loop qfg_tau --out build/crossings -j 2 | tee build/crossings.log
+	signoff sim bench/crossings.toml vtoi_loop vtoi_start rail_loop qfg_tau --out build/crossings -j 1 | tee build/crossings.log
 	$(PYTHON) -m ringclock.crossings build/crossings/spec/values.csv doc/crossings.rst
 
 cases:
