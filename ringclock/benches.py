@@ -10,9 +10,10 @@ from .waveform import WaveformError
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
 TRIM_STOP = 16e-6
-POINT_STOP = 16e-6
+POINT_STOP = 20e-6
 RUN_STOP = 19e-6
-EVENTS_STOP = 32e-6
+EVENTS_STOP = 40e-6
+PD_MARGIN = 5e-9
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
 FREQUENCY_PROBES = ("clk_out", "clk_ok")
@@ -100,8 +101,12 @@ def bench_function(setup):
 
 
 def pd_response(wave, half, asserted):
-    """Nanoseconds from clk_ok's fall to the first clk_out edge after pd is asserted, or to the end of the run."""
-    dropped = measure.crossings(wave.time, wave["clk_ok"], half, -1, start=asserted)
+    """Nanoseconds from clk_ok's fall to the first clk_out edge after pd is asserted, or to the end of the run.
+
+    clk_ok falls straight from pd through a gate whose threshold lies below half the supply, so its fall can come
+    a fraction of a nanosecond before pd crosses half the supply, and it is looked for from just before that.
+    """
+    dropped = measure.crossings(wave.time, wave["clk_ok"], half, -1, start=asserted - PD_MARGIN)
     if len(dropped) == 0:
         raise measure.MeasureError(f"clk_ok stays high after pd is asserted at {asserted:.4g} s")
     edges = sorted(list(measure.crossings(wave.time, wave["clk_out"], half, +1, start=asserted))
