@@ -217,4 +217,4 @@ Frequency drift over temperature after the pfet_01v8 pairs (open)
    A search on the ring alone, with an estimated wiring load, the real qfg_bias and a resistor-referenced feed, traced the plain stage's drift to its switch devices. The nfet_01v8 1/0.15 and pfet_01v8_lvt 2/0.35 switches need only about 0.93 V of V_GS together at tt, so both conduct over part of the input swing, and the overlap widens as the thresholds fall when hot. A pfet_01v8 switch (L = 0.15, W = 3) with an nfet switch of L = 0.5 leaves a dead zone instead, so the plain stage speeds up when hot, and larger rail capacitors (XCRN 9 x 9 um, XCRP 7.5 x 7.5 um) cut the boost gain to about 1.6, which falls less with temperature. With starve devices of 8.4/2 (nfet) and 14.4/2 (lvt pfet), XCN 2.45 x 2.45 um and the gate-line sinks at 4 I_r, that search gave a drift from 27 C of -0.7% and -0.6% at tt, -3.3% and +0.6% at ss, and +0.3% and -3.7% at ff (at -20 and 85 C), with tau of 1.0 to 1.6 us and a duty near 50%. It widens the untrimmed spread from ss to ff to about 1.62, which puts ff near code 2 with mismatch, and slows the gates' recovery after the presets open. It has not been drawn, extracted or run in the whole circuit, so these sizes are not in the design yet.
 
 Slow restart after a short pd pulse (open)
-   A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. A 40 ns pulse leaves the converter's reference drain and bias nodes partly charged, so the start-up kick, which is triggered while the reference drain is low, does not fire and the converter climbs out of its low-current state slowly. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.
+   A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.
