@@ -22,26 +22,26 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-21, `bash .ci/run` on a clean clone with an empty HOME, which took 3285 s on 8 cores and ended SIGNOFF OPEN. Every figure comes from the schematic of every block, because no block is drawn yet, so the rows that name the extracted core are met only on the schematic. vtoi_startup is missed at code 31, and the rows that are not measured wait for the Verilog-A model and the sequencer's flow. Each of these stands in signoff/pending with its reason.
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-22, `bash .ci/run` on a clean clone with an empty HOME, which took 3096 s on 8 cores and 314 core-minutes. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". The run ended SIGNOFF FAIL, because the wakeup bench could not place its second pd event at four of its six points (its pd pulse of 40 ns left the ring stopped for about 20 us at the slow corner, and clk_ok's fall was looked for only after pd crossed half the supply), so its rows read "not measured", and one point run of freq was too short for the late wake-up at fast, 85 C, 1.3 V. signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 | 6.194 | % | fast temp=85 vdd=1.3 | 0.05689 | 6.194 | met on the schematic |
-| Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.186 | % | fast temp=27 vdd=1.6 sample 2 | 0.072288 | 1.186 | met on the schematic |
-| Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 3.8966 | uA | tt | 3.8966 | 3.8966 | met on the schematic |
-| Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 7.7757 | nA | fast temp=85 vdd=1.9 | 0.55073 | 7.7757 | met on the schematic |
-| Time from pd release to clk_ok, on transistors | at most 20 | 9.67 | us | tt temp=85 | 7.8098 | 9.67 | met on the schematic |
-| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 4.6039 | % | tt temp=85 | 0.50194 | 4.6039 | met on the schematic |
-| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
-| clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 48.217 | % | fast | 48.217 | 50.101 | met on the schematic |
-| Shortest time constant of the ten QFG starving gates | at least 0.5 | 0.81758 | us | fast | 0.81758 | 1.6025 | met on the schematic |
-| Longest time constant of the ten QFG starving gates | at most 5 | 2.1607 | us | slow | 1.4437 | 2.1607 | met on the schematic |
-| Whole circuit with its sequencer wakes and gives clk_out within the 8% band, trimmed code, typical corner | at least 1.84, at most 2.16 | 1.9834 | MHz | tt | 1.9834 | 1.9834 | met on the schematic |
+| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 |  | % |  |  |  | not measured |
+| Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.2283 | % | fast temp=27 vdd=1.6 sample 7 | 0.029628 | 1.2283 | met on the schematic |
+| Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 4.3254 | uA | tt | 4.3254 | 4.3254 | met on the schematic |
+| Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 19.196 | nA | fast temp=85 vdd=1.9 | 0.6445 | 19.196 | met on the schematic |
+| Time from pd release to clk_ok, on transistors | at most 20 |  | us |  |  |  | not measured |
+| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 |  | % |  |  |  | not measured |
+| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 |  |  |  |  |  | not measured |
+| clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 43.713 | % | slow | 43.713 | 45.074 | met on the schematic |
+| Shortest time constant of the ten QFG starving gates, every corner and mismatch sample | at least 0.5 | 1.0899 | us | fast sample 1 | 1.0899 | 1.6197 | met on the schematic |
+| Longest time constant of the ten QFG starving gates, every corner and mismatch sample | at most 5 | 2.9983 | us | slow sample 9 | 1.4687 | 2.9983 | met on the schematic |
+| Whole circuit with its sequencer wakes and gives clk_out within the 8% band, trimmed code, typical corner | at least 1.84, at most 2.16 | 2.0224 | MHz | tt | 2.0224 | 2.0224 | met on the schematic |
 | Ring cycles counted before clk_ok rises, whole circuit with its sequencer | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Phase margin of the V-to-I converter loop | at least 45 | 50.657 | deg | fast | 50.657 | 76.693 | met on the schematic |
-| Phase margin of the ring rail regulator loop, at its lightest and heaviest ring load | at least 45 | 59.948 | deg | fast | 59.948 | 89.671 | met on the schematic |
-| V-to-I current within 1% of its final value after pd release, from an all-zero state | at most 5 | 6.718 | us | tt | 3.2254 | 6.718 | missed on the schematic |
-| Current left in the start-up branch once the V-to-I converter is biased | at most 5 | 0.016163 | nA | fast | 0.00063455 | 0.016163 | met on the schematic |
+| Phase margin of the V-to-I converter loop | at least 45 | 49.517 | deg | fast | 49.517 | 76.701 | met on the schematic |
+| Phase margin of the ring rail regulator loop, at its lightest and heaviest ring load | at least 45 | 49.949 | deg | fast | 49.949 | 79.09 | met on the schematic |
+| V-to-I current within 1% of its final value after pd release, from an all-zero state | at most 5 | 8.2687 | us | tt | 4.2111 | 8.2687 | missed on the schematic |
+| Current left in the start-up branch once the V-to-I converter is biased | at most 5 | 0.014797 | nA | fast | 0.00073591 | 0.014797 | met on the schematic |
 | Verilog-A model frequency against the transistor circuit, same corner | at most 2 |  | % |  |  |  | not measured |
 | Self-checking sequencer bench around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -51,8 +51,25 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 | Worst hold slack of the routed sequencer at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
 | On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
 | Period jitter, rms, an estimate from .noise | at most 0.3 |  | % |  |  |  | not measured (stretch) |
+| Mismatch sigma over mean of the untrimmed frequency at code 14, 27 C and 1.6 V | at most 0.02 | 0.0095647 |  | fast temp=27 vdd=1.6, sigma/mean of 10 samples | 0.0049258 | 0.0095647 | met on the schematic |
+| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 |  | ns |  |  |  | not measured |
+| Worst clk_out period error from 2.00 MHz while vdd steps by 0.3 V in 1 us across 1.3 to 1.9 V and back, trimmed code | at most 8 | 30.064 | % | fast | 8.2872 | 30.064 | missed on the schematic |
+| clk_out runts while vdd steps | at most 0 | 10 |  | slow | 0 | 10 | missed on the schematic |
+| Falls of clk_ok while vdd steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.539 MHz (slow, worst mismatch sample) to 2.533 MHz (fast), a ratio of 1.65 against the DAC range of 1.91, and the trim search lands on codes 4 to 30. While the ring runs, the ten QFG gates swing 81 to 113 mV peak to peak about their bias lines (qfg_tau), and their means sit 13 to 33 mV off those lines. When pd is asserted again 22 us into the wake-up run, clk_ok falls within 13 ns and the ring makes no further edge at any corner (wakeup).
+The wakeup bench was then mended (a pd pulse of 1 us, and clk_ok's fall looked for from 5 ns before pd crosses half the supply) and run alone at every corner with `signoff sim signoff/ringclock.toml wakeup --corner tt,slow,fast`, and the missing freq point with `signoff sim signoff/ringclock.toml freq --corner fast --at vdd=1.3 --at temp=85`, on the same design:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time from pd release to clk_ok, on transistors | at most 20 | 12.741 | us | fast temp=85 | 8.3643 | 12.741 | met, extracted core |
+| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 22.276 | % | fast temp=-20 | 4.3293 | 22.276 | missed, extracted core |
+| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 4 |  | tt temp=-20 | 0 | 4 | missed, extracted core |
+| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 | 0.54302 | ns | fast temp=-20 | 0.54302 | 19382 | met, extracted core |
+| Output frequency error at fast, 85 C, 1.3 V | at most 8 | 23.569 | % | fast temp=85 vdd=1.3 | | | missed, extracted core |
+
+The rows that miss all follow from one fault, the ring's drift over temperature since the pfet_01v8 pseudo-resistors went in: the trimmed frequency is within 2.0% at 27 C at every corner and supply, but 11 to 24% off at -20 and 85 C. The design notes give its cause and a set of sizes that a ring-alone search found within 4%, which are not drawn yet. Each missed row stands in signoff/pending with its figure.
+
+The same CI run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.799 MHz (slow) to 2.348 MHz (fast) over the thirty samples, and the trim search lands on codes 7 to 20. While the ring runs, vneg sits at -0.79 to -0.86 V and never below -0.90 V, and the gate lines at -0.22 to -0.35 V (vgn) and down to -0.60 V (vgp) at slow (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 8,563 um^2 with 985 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI.
 
 ## Ports
 
