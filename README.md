@@ -22,17 +22,17 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-22, `bash .ci/run` on a clean clone with an empty HOME, which took 3096 s on 8 cores and 314 core-minutes. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". The run ended SIGNOFF FAIL, because the wakeup bench could not place its second pd event at four of its six points (its pd pulse of 40 ns left the ring stopped for about 20 us at the slow corner, and clk_ok's fall was looked for only after pd crossed half the supply), so its rows read "not measured", and one point run of freq was too short for the late wake-up at fast, 85 C, 1.3 V. signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the second CI run of 2026-12-22, `bash .ci/run` on a clean clone with an empty HOME, which took 2664 s on 8 cores and 328.8 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 |  | % |  |  |  | not measured |
+| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 | 23.569 | % | fast temp=85 vdd=1.3 | 0.52138 | 23.569 | missed on the schematic |
 | Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.2283 | % | fast temp=27 vdd=1.6 sample 7 | 0.029628 | 1.2283 | met on the schematic |
 | Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 4.3254 | uA | tt | 4.3254 | 4.3254 | met on the schematic |
 | Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 19.196 | nA | fast temp=85 vdd=1.9 | 0.6445 | 19.196 | met on the schematic |
-| Time from pd release to clk_ok, on transistors | at most 20 |  | us |  |  |  | not measured |
-| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 |  | % |  |  |  | not measured |
-| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 |  |  |  |  |  | not measured |
+| Time from pd release to clk_ok, on transistors | at most 20 | 12.741 | us | fast temp=85 | 8.3643 | 12.741 | met on the schematic |
+| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 22.276 | % | fast temp=-20 | 4.3293 | 22.276 | missed on the schematic |
+| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 4 |  | tt temp=-20 | 0 | 4 | missed on the schematic |
 | clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 43.713 | % | slow | 43.713 | 45.074 | met on the schematic |
 | Shortest time constant of the ten QFG starving gates, every corner and mismatch sample | at least 0.5 | 1.0899 | us | fast sample 1 | 1.0899 | 1.6197 | met on the schematic |
 | Longest time constant of the ten QFG starving gates, every corner and mismatch sample | at most 5 | 2.9983 | us | slow sample 9 | 1.4687 | 2.9983 | met on the schematic |
@@ -52,20 +52,10 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 | On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
 | Period jitter, rms, an estimate from .noise | at most 0.3 |  | % |  |  |  | not measured (stretch) |
 | Mismatch sigma over mean of the untrimmed frequency at code 14, 27 C and 1.6 V | at most 0.02 | 0.0095647 |  | fast temp=27 vdd=1.6, sigma/mean of 10 samples | 0.0049258 | 0.0095647 | met on the schematic |
-| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 |  | ns |  |  |  | not measured |
+| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 | 0.54302 | ns | fast temp=-20 | 0.54302 | 19382 | met on the schematic |
 | Worst clk_out period error from 2.00 MHz while vdd steps by 0.3 V in 1 us across 1.3 to 1.9 V and back, trimmed code | at most 8 | 30.064 | % | fast | 8.2872 | 30.064 | missed on the schematic |
 | clk_out runts while vdd steps | at most 0 | 10 |  | slow | 0 | 10 | missed on the schematic |
 | Falls of clk_ok while vdd steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-
-The wakeup bench was then mended (a pd pulse of 1 us, and clk_ok's fall looked for from 5 ns before pd crosses half the supply) and run alone at every corner with `signoff sim signoff/ringclock.toml wakeup --corner tt,slow,fast`, and the missing freq point with `signoff sim signoff/ringclock.toml freq --corner fast --at vdd=1.3 --at temp=85`, on the same design:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Time from pd release to clk_ok, on transistors | at most 20 | 12.741 | us | fast temp=85 | 8.3643 | 12.741 | met, extracted core |
-| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 22.276 | % | fast temp=-20 | 4.3293 | 22.276 | missed, extracted core |
-| clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 4 |  | tt temp=-20 | 0 | 4 | missed, extracted core |
-| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 | 0.54302 | ns | fast temp=-20 | 0.54302 | 19382 | met, extracted core |
-| Output frequency error at fast, 85 C, 1.3 V | at most 8 | 23.569 | % | fast temp=85 vdd=1.3 | | | missed, extracted core |
 
 The rows that miss all follow from one fault, the ring's drift over temperature since the pfet_01v8 pseudo-resistors went in: the trimmed frequency is within 2.1% at 27 C at every corner and supply, but 3.4 to 23.6% off at -20 and 85 C (7.7 to 23.6% outside the slow corner at -20 C). The design notes give its cause and a set of sizes that a ring-alone search found within 4%, which are not drawn yet. Each missed row stands in signoff/pending with its figure.
 
