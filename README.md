@@ -59,7 +59,7 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 
 The rows that miss all follow from one fault, the ring's drift over temperature since the pfet_01v8 pseudo-resistors went in: the trimmed frequency is within 2.1% at 27 C at every corner and supply, but 3.4 to 23.6% off at -20 and 85 C (7.7 to 23.6% outside the slow corner at -20 C). The design notes give its cause and a set of sizes that a ring-alone search found within 4%, which are not drawn yet. Each missed row stands in signoff/pending with its figure.
 
-The same CI run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.799 MHz (slow) to 2.348 MHz (fast) over the thirty samples, and the trim search lands on codes 7 to 20. While the ring runs, vneg sits at -0.79 to -0.86 V and never below -0.90 V, and the gate lines at -0.22 to -0.35 V (vgn) and down to -0.60 V (vgp) at slow (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 8,563 um^2 with 985 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI.
+The first CI run of that day, on the same circuits, shows the points that the table does not. The untrimmed frequency at code 14 spans 1.799 MHz (slow) to 2.348 MHz (fast) over the thirty samples, and the trim search lands on codes 7 to 20. While the ring runs, vneg sits at -0.79 to -0.86 V and never below -0.90 V, and the gate lines at -0.22 to -0.35 V (vgn) and down to -0.60 V (vgp) at slow (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 8,563 um^2 with 985 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI.
 
 ## Ports
 
