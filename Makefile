@@ -42,7 +42,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps cosim layout
+signoff: deps cosim extract
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -86,9 +86,11 @@ layout:
 	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
 
-# Extracted netlists of the drawn blocks, for runs outside signoff
+# Extracted netlists of the drawn blocks, and the trim DAC's with its fingers merged, which
+# signoff simulates
 extract: layout
-	signoff extract signoff/ringclock.toml $(LAYOUTS)
+	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) layout/merge_fingers.py build/extracted/trim_dac.spice build/merged/trim_dac.spice
 
 # The snapshots in doc/ are committed, so they are remade only on request
 layout-snapshots: layout

@@ -91,9 +91,13 @@ let gp4 = v(xdut.x4.gp)
 let gp5 = v(xdut.x5.gp)
 
 * fit each gate's mean to an exponential
-* A gate whose mean recovers less than 30% of the line step over the three windows has
-* a time constant of 5 us or more, where the three-point fit turns to noise, so it is
-* given 100 us.
+* Part of the line step reaches a gate at once, through the gate capacitance of its
+* pair, so the size of the recovery alone says little; its shape decides. A gate whose
+* mean has come within 5% of the line step of its final value by the first window has
+* a time constant below that window and is given 0. One whose mean shrinks towards
+* its final value from window to window gets the three-point fit. Any other has not
+* begun to recover within the windows, a time constant of 5 us or more, and is given
+* 100 us.
 echo fitting: ten gates
 let tau_min = 1
 let tau_max = 0
@@ -107,10 +111,16 @@ foreach gate gn1 gn2 gn3 gn4 gn5
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
-  if abs(m0 - m2) < 0.3 * step_n
-    let tau = 100u
+  let d0 = m0 - m1
+  let d1 = m1 - m2
+  if abs(m0 - m2) < 0.05 * step_n
+    let tau = 0
   else
-    let tau = delta / ln((m0 - m1) / (m1 - m2))
+    if d0 * d1 > 0 and abs(d0) > abs(d1)
+      let tau = delta / ln(d0 / d1)
+    else
+      let tau = 100u
+    end
   end
   let tau_us = tau * 1e6
   let offset_mv = offset * 1e3
@@ -135,10 +145,16 @@ foreach gate gp1 gp2 gp3 gp4 gp5
   meas tran m0 avg diff from=$&tpost1 to=$&tpost2
   meas tran m1 avg diff from=$&w1 to=$&w1e
   meas tran m2 avg diff from=$&w2 to=$&w2e
-  if abs(m0 - m2) < 0.3 * step_p
-    let tau = 100u
+  let d0 = m0 - m1
+  let d1 = m1 - m2
+  if abs(m0 - m2) < 0.05 * step_p
+    let tau = 0
   else
-    let tau = delta / ln((m0 - m1) / (m1 - m2))
+    if d0 * d1 > 0 and abs(d0) > abs(d1)
+      let tau = delta / ln(d0 / d1)
+    else
+      let tau = 100u
+    end
   end
   let tau_us = tau * 1e6
   let offset_mv = offset * 1e3

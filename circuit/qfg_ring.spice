@@ -3,29 +3,29 @@
 * one current-starved stage with its two quasi-floating starving gates
 .subckt qfg_ring_stage vring vss vlow in out vbn vbp vgn vgp preset
 * starved inverter
-XMPS pm gp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=9.6 nf=1 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ about 3% current sigma, a little weaker than the nfet side for 50% duty
-XMPI out in pm vring sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, lvt for the 1.0 V rail
-XMNI out in nm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNS nm gn vlow vss sky130_fd_pr__nfet_01v8 L=2 W=5.6 nf=1 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ about 3.5% current sigma
+XMPS pm gp vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=14.4 nf=1 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ about 2.5% current sigma; wide so that its V_GS stays small on the 1.0 V rail
+XMPI out in pm vring sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch; regular threshold, so the two switches never conduct together (a dead zone, see design notes)
+XMNI out in nm vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 0.5 keeps its threshold off the short-channel roll-off, for the dead zone
+XMNS nm gn vlow vss sky130_fd_pr__nfet_01v8 L=2 W=8.4 nf=1 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ about 3% current sigma
 
 * node capacitance
 * Most of the node load is gate oxide, whose corner moves against the resistor and
-* MIM corners, so the untrimmed spread stays inside the DAC range. XCN is the
-* smallest plate, because the drawn node adds about 25 fF of wiring.
-XCN out vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ sets the landing code at typical
+* MIM corners, so the untrimmed spread stays inside the DAC range. XCN trims the
+* node to the landing codes with the drawn wiring (about 25 fF a node).
+XCN out vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ the generator's smallest plate; lands tt near code 17, ss near 28 and ff near 7
 XGN vss out vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGP vring out vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nfet starving gate
-XCCN in gn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ smallest plate, coupled from the stage input
-XCRN gn vss sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 $ sets the gate swing, and so the boost gain
+XCCN in gn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ couples the stage input into the gate, against XCRN
+XCRN gn vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ sets the gate swing: a boost gain near 1.6, which falls little with temperature
 XRN1 vbn vgn midn midn sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pseudo-resistor pair, well on the shared source
 XRN2 gn vgn midn midn sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN gn preset vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to pass vbn from a 1.3 V gate
 
 * pfet starving gate
 XCCP in gp sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCRP gp vring sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 $ gate swing about 0.1 V peak to peak
+XCRP gp vring sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 $ gate swing about 60 mV peak to peak
 XRP1 vbp vgp midp midp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP2 gp vgp midp midp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP gp preset vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

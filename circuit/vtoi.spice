@@ -35,6 +35,12 @@ XM3 ota_mirror ota_mirror vddon vddon sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 a
 XM4 fgate ota_mirror vddon vddon sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCC fgate vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ dominant pole, 75 degrees
 
+* supply feed-forward
+* The follower's body effect makes the gate-line loop recharge XCM whenever vdd moves, which
+* leaves the gate line lagging vdd by about 20 mV in a 0.3 V/us step. XCF draws the same charge
+* from vdd through the follower, so the reference pfet does not have to supply it.
+XCF vset vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
 * gate-line follower
 * XCM closes the gate-line loop at high frequency around the follower, so the reference
 * pfet acts as a diode there. Its size and the sink current set the phase margin.
@@ -57,6 +63,7 @@ XGPU gate_line pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.2
 XCLF fgate pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLN bias_n pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLD ref_drain pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLS vset pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ else XCF lifts vset with the supply ramp
 XCLP bias_p pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads

@@ -61,7 +61,7 @@ Clock gate
    ======================  ==================================================  ==========================================
 
 QFG bias
-   The table was taken at ss, -20 C, 1.3 V, settled, code 14.
+   The table was taken at ss, -20 C, 1.3 V, settled, code 14, with the sinks at 2 I_r and 4 um wide. The sinks have since doubled in width and current, which keeps their V_GS, and vneg sits 0.07 V lower while the ring runs (qfg_tau prints -0.87 to -0.89 V).
 
       ======================  ==================================================  ==========================================
       Branch                  Stack (V)                                           Margin
@@ -80,24 +80,24 @@ QFG bias
 Stress on the negative rail
 ---------------------------
 
-Largest voltage between any two terminals of every device on vneg or on another node below ground, at ff, 1.9 V, 85 C, from a transient that runs the ring, then asserts pd with vring and the bias lines collapsing. vneg is -0.80 V while running and still -0.61 V 8 us after pd. The deep n-well nfets count their well ring at vss as a terminal. The limit is 1.95 V.
+Largest voltage between any two terminals of every device on vneg or on another node below ground, at ff, 1.9 V, 85 C, from a schematic transient of the QFG ring, qfg_bias and the level shifter that runs the ring, then asserts pd with vring and the bias lines collapsing. vneg is -0.88 V while running and still -0.62 V 8 us after pd. The deep n-well nfets count their well ring at vss as a terminal. The limit is 1.95 V.
 
 ===================================  ===========  ==============
 Device                               Running (V)  Power-down (V)
 ===================================  ===========  ==============
-XOA, XOB (pump output, deep n-well)  1.09         0.72
-XKA, XKB (pump clamp)                1.09         0.72
-XCFA, XCFB (flying capacitor)        1.00         0.73
-XCV, XDW (reservoir, well diode)     0.82         0.72
-XSD (sink diode)                     0.82         0.72
-XSN, XSP (sinks)                     0.82         0.72
-XRC (feed cascode)                   1.02         0.81
+XOA, XOB (pump output, deep n-well)  1.10         0.76
+XKA, XKB (pump clamp)                1.10         0.76
+XCFA, XCFB (flying capacitor)        1.00         0.04
+XCV, XDW (reservoir, well diode)     0.90         0.76
+XSD (sink diode)                     0.90         0.76
+XSN, XSP (sinks)                     0.90         0.76
+XRC (feed cascode)                   1.10         0.83
 XRF (I_r feed)                       1.31         1.62
-XRNR, XRPR (replicas)                0.72         0.67
-XRN, XRP (pairs)                     0.76         0.67
+XRNR, XRPR (replicas)                0.76         0.70
+XRN, XRP (pairs)                     0.79         0.70
 ===================================  ===========  ==============
 
-At ss, -20 C, 1.3 V the feed cascode is the worst at 1.24 V.
+At ss, -20 C, 1.3 V the feed cascode is the worst at 1.27 V.
 
 Design failures
 ---------------
@@ -188,7 +188,7 @@ Well diode model injected current
    The kit's p-well to deep n-well diode has a series resistance of 0.9 nOhm, and at the drawn area of about 150 um^2 it put microamperes of numerical current into vneg in a transient (Gear and trapezoidal alike), which held vneg at ground. The diode stays in the schematic at a token area and its 58 fF of junction capacitance is carried as an estimated load. Its leakage at 0.9 V reverse is far below the sink currents.
 
 Gate lines slewed for tens of microseconds
-   With the sinks at I_r / 4 each gate line (about 0.15 pF) moved at about 20 mV/us and had not settled by the bench's step. A feed boost while hold was high was tried. It poured its current into vneg before the ring started, so vneg went to +0.7 V and the gate lines followed, and it was removed. The sinks now carry 2 I_r and the gate lines settle within about 3 us of the pump.
+   With the sinks at I_r / 4 each gate line (about 0.15 pF) moved at about 20 mV/us and had not settled by the bench's step. A feed boost while hold was high was tried. It poured its current into vneg before the ring started, so vneg went to +0.7 V and the gate lines followed, and it was removed. The sinks then carried 2 I_r, and the gate lines settled within about 3 us of the pump. They now carry 4 I_r with twice the width (see the temperature drift below).
 
 Trim code step spoiled the fit
    A step from code 14 to 22 through the real DAC dipped idac by 11 mV and overshot by 20 mV before it settled in about 2 us, and the three-point fit gave negative or 24 us time constants. The bench steps a resistor-referenced current instead.
@@ -202,8 +202,8 @@ Zero-current state of the converter (third start-up attempt, not taken)
 Power-down current through the header (third start-up attempt, not taken)
    The bias and OTA pfets have their n-wells on vddon, so in power-down vddon floats to about vdd - 0.7 V through their drain junctions. With XSZ and the timer resistor fed from vddon, 5 uA flowed into the fgate and timer clamps at fast. Both now hang from the pd inverter output.
 
-Gate line behind vdd in supply steps (third start-up attempt, not taken)
-   The follower's body effect made the gate line lag vdd by 14 to 22 mV during a 0.3 V/us step, which moved the periods by -12% to +19% with an ideal rail. A follower in its own p-well tied to its source removed most of the lag but lowered the phase margin by 5 degrees and stretched the start-up to 6 to 8 us, so it was not taken. XCF, described above, brings the same case to about 5%. XCF needs the vset clamp in power-down, or the supply ramp lifts vset to 1.2 V and the start-up takes 5.6 us.
+Gate line behind vdd in supply steps
+   The follower's body effect made the gate line lag vdd by 14 to 22 mV during a 0.3 V/us step, which moved the periods by -12% to +19% with an ideal rail. A follower in its own p-well tied to its source removed most of the lag but lowered the phase margin by 5 degrees and stretched the start-up to 6 to 8 us, so it was not taken. A 15 x 15 um capacitor (XCF) from vset to vdd draws the charge that the loop would otherwise take through the reference pfet, and brings the same case to about 5%. XCF needs the vset clamp XCLS in power-down, or the supply ramp lifts vset to 1.2 V and slows the start-up. Both came in with the third start-up attempt and stayed in the first-cut converter when that attempt was returned. With them the first supply step at tt, on the ring with the pfet_01v8 pairs, moved the ring period by -5.2% to +6.0% instead of -8.8% to +13.3%, and idac moved by 4 mV instead of 10 mV. vtoi_stability keeps 48.7 degrees at fast, and vtoi_startup moved from 8.27 to 8.64 us at typical, code 31.
 
 Rail regulator supply rejection
    With a Miller capacitor the rail moved by -12% and +9% in the steps. A capacitor from the pass gate to vdd lowered the phase margin without helping, a larger rail capacitor does not change the rejection below crossover, and cascode compensation needs far more current in the cascode than the 50 nA OTA has. The larger tail and smaller Miller capacitor halve the excursion. A 2 R_u tail halves it again at slow but leaves 40 degrees at fast and heavy load.
@@ -211,10 +211,16 @@ Rail regulator supply rejection
 Ring raced during the start-up window
    The diode landing holds the reference at its own current plus the kick current, 3 to 9 times its final value, until the window closes. The block bench does not see this, but the whole circuit does: at typical, 85 C and code 24 the first 17 clk_raw periods were 81 to 450 ns instead of about 570 ns, so the sequencer counted its 16 cycles by 5.46 us (11.99 us with the first-cut converter in the same run), and the first gated period was 15.3% off at 85 C and 7.6% at -20 C against the 8% limit. A weaker kick keeps the landing near the final current but stretches the start-up to 6 to 8 us. The landing needs to stop near the final current while the pull-down stays strong, for example by switching the kick off with a small replica of the reference fingers compared against a copy of the set current. Until then the converter meets its block rows but not the wake-up rows of the macro. The 108 ns clk_out pulse counted as a runt in the same bench appears with the first-cut converter too. The whole-circuit runs at fast then showed the same race, clk_ok 2.7 us after release at 27 C and 1.9 V and a frequency 34% off at clk_ok, so the converter was returned to the first cut. A fix must end the kick on a replica of the reference reaching the set current.
 
-Frequency drift over temperature after the pfet_01v8 pairs (open)
+Frequency drift over temperature after the pfet_01v8 pairs
    With the pfet_01v8 pseudo-resistors and the sizes that brought the mismatch down, the ring fed with a fixed 640 nA on an ideal 1.0 V rail (bench/ring_bias.sp, tt) moved from 27 C by +8.4% at -20 C and -12.3% at 85 C, against -1.3% at 85 C for the first cut's ring. With the resistor's own -3% at 85 C, the whole macro lands about 15% low at 85 C and about 9% high at -20 C, so freq_error and first_period miss, and the supply-step row misses at fast. The first cut's sizes with the new pairs gave -8.0% at 85 C, and the same ring with its presets held closed (no boost) gave -9.3% against -3.1% for the first cut, so both the boost and the plain starved stage lost their balance.
 
-   A search on the ring alone, with an estimated wiring load, the real qfg_bias and a resistor-referenced feed, traced the plain stage's drift to its switch devices. The nfet_01v8 1/0.15 and pfet_01v8_lvt 2/0.35 switches need only about 0.93 V of V_GS together at tt, so both conduct over part of the input swing, and the overlap widens as the thresholds fall when hot. A pfet_01v8 switch (L = 0.15, W = 3) with an nfet switch of L = 0.5 leaves a dead zone instead, so the plain stage speeds up when hot, and larger rail capacitors (XCRN 9 x 9 um, XCRP 7.5 x 7.5 um) cut the boost gain to about 1.6, which falls less with temperature. With starve devices of 8.4/2 (nfet) and 14.4/2 (lvt pfet), XCN 2.45 x 2.45 um and the gate-line sinks at 4 I_r, that search gave a drift from 27 C of -0.7% and -0.6% at tt, -3.3% and +0.6% at ss, and +0.3% and -3.7% at ff (at -20 and 85 C), with tau of 1.0 to 1.6 us and a duty near 50%. It widens the untrimmed spread from ss to ff to about 1.62, which puts ff near code 2 with mismatch, and slows the gates' recovery after the presets open. It has not been drawn, extracted or run in the whole circuit, so these sizes are not in the design yet.
+   A search on the ring alone, with an estimated wiring load, the real qfg_bias and a resistor-referenced feed, traced the plain stage's drift to its switch devices. The nfet_01v8 1/0.15 and pfet_01v8_lvt 2/0.35 switches need only about 0.93 V of V_GS together at tt, so both conduct over part of the input swing, and the overlap widens as the thresholds fall when hot. A pfet_01v8 switch (L = 0.15, W = 3) with an nfet switch of L = 0.5 leaves a dead zone instead, so the plain stage speeds up when hot, and larger rail capacitors (XCRN 9 x 9 um, XCRP 7.5 x 7.5 um) cut the boost gain to about 1.6, which falls less with temperature. With starve devices of 8.4/2 (nfet) and 14.4/2 (lvt pfet), XCN 2.45 x 2.45 um and the gate-line sinks at 4 I_r, that search gave a drift from 27 C of -0.7% and -0.6% at tt, -3.3% and +0.6% at ss, and +0.3% and -3.7% at ff (at -20 and 85 C), with tau of 1.0 to 1.6 us and a duty near 50%. It widens the untrimmed spread from ss to ff to about 1.62, which puts ff near code 2 with mismatch, and slows the gates' recovery after the presets open. These sizes are now the design, drawn and extracted. The generator's smallest MIM plate is 2 x 2 um, so XCN could not go below that to centre the landing codes; with it the trim search lands on code 17 at tt, 29 at slow and 7 at fast. With the core extracted (`signoff sim` of the freq and wakeup benches at every corner), freq_error is at most 6.2% (slow, -20 C, 1.3 V; tt 3.9%, fast 1.9%), the first gated period is within 6.2%, and no runt appears at any wake-up point.
+
+Gate time constant fit misread a partly coupled step (qfg_tau)
+   With the larger rail capacitors, one slow sample gave tau_max_us = 100 although every gate recovered. Part of the line step reaches a gate at once through the gate capacitance of its pseudo-resistor pair, so at slow sample 10 two pfet-side gates had only 2.9 mV left to recover of a 10 mV step, and the bench's rule (a recovery under 30% of the step means 5 us or more) gave them 100 us. Their three window means fell as an exponential of 1.33 us. The bench now fits any gate whose mean shrinks from window to window, gives 100 us only to a gate that does not recover within the windows, and gives 0 to one that has settled within 5% of the step by the first window. All ten slow samples then lie at 1.11 to 1.82 us. The planted pair on the wrong gate line is still caught, now for the reason it should be: at fast the pair barely conducts and 8 of 10 samples give 100 us (qfg_tau_max), and at slow it conducts hard and every sample gives 0 (qfg_tau_min).
+
+Whole-circuit transients too slow for the CI budget
+   CI took 2664 s and 329 core-minutes, against 30 minutes and the 180 core-minutes that a 2-core machine needs to finish in 120 minutes. Two causes were found. Every whole-circuit bench ran its own trim search at 27 C and 1.6 V, three or four transients of 16 us each, at every supply and temperature point, although the search depends only on the corner, so 34 searches ran where 3 give the same result. And Magic writes the trim DAC's 101 unit fingers and its dummies as 211 devices, which made every transient about 50% slower than with the DAC's schematic (72.6 s against 48.3 s of CPU for one 16 us transient). The benches now keep each transient's waveform in build/runcache under a hash of the deck and of every file that it reads (the kit's model files by path), so a transient that another bench has already run is copied instead, and each run's log says so. The trim DAC is simulated from its extraction with the parallel fingers merged into one instance each with m and mult set to their count (layout/merge_fingers.py, run by make extract). Every capacitor stays, shorted dummies go, and the kit's mismatch scales with mult. One 16 us transient then takes 44.5 s, and the frequency at code 30 agrees within 0.03% with the unmerged extraction (2.36507 against 2.36452 MHz at tt).
 
 Slow restart after a short pd pulse (open)
    A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.

@@ -41,110 +41,63 @@ Sigma over 100 samples at tt              18.9%                  24.0%
 QFG ring
 --------
 
-The drawn ring (layout/qfg_ring.tcl) now follows circuit/qfg_ring.spice device for device, and the schematic carries no estimated wire loads, because LVS refuses them and the extracted netlist supplies the real ones. Three device types changed in the layout:
+The drawn ring (layout/qfg_ring.tcl) follows circuit/qfg_ring.spice device for device, and the schematic carries no estimated wire loads, because LVS refuses them and the extracted netlist supplies the real ones. The stage sizes changed when the temperature drift was mended (design notes), and the script's device types changed with them:
 
-========================  ===========================  =========================
-Device                    Before                       Now
-========================  ===========================  =========================
-XMPS (starve_p)           2 fingers of 5.6/2 um        2 fingers of 4.8/2 um
-XTP (tap_p)               1/1.5 um                     1/0.7 um
-XCN (node)                4.2 x 4.2 um                 2 x 2 um
-========================  ===========================  =========================
+========================  ===========================  ===============================
+Device                    First drawn ring             Now
+========================  ===========================  ===============================
+XMPS (starve_p)           2 fingers of 4.8/2 um lvt    2 fingers of 7.2/2 um lvt
+XMPI (switch_p)           2/0.35 um lvt                3/0.15 um pfet_01v8
+XMNI (switch_n)           1/0.15 um                    1/0.5 um
+XMNS (starve_n)           2 fingers of 2.8/2 um        2 fingers of 4.2/2 um
+XCRN, XCRP (rail caps)    5.5 and 4.5 um square        9 and 7.5 um square
+XCN (node)                2 x 2 um                     2 x 2 um
+========================  ===========================  ===============================
 
-The pseudo-resistor pairs, their replicas and the L = 2 bias stacks were already drawn to the present sizes. ``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match of 111 devices and 9 ports, and its row met.
+``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 53 nA (four DAC units, as qfg_bias sinks them), and gives 1.864 MHz at tt, 1.564 MHz at slow and 2.120 MHz at fast.
 
 ========================================  ===============
 Figure (signoff, extracted layout)        Value
 ========================================  ===============
-Area (qfg_ring.area_um2)                  8,563 um^2
-Wiring capacitance (qfg_ring.wiring_fF)   985 fF
-Ring nodes n1 to n5                       22 to 26 fF
-QFG gates x1_gn to x5_gp                  24 to 33 fF
-vgn, vgp                                  48, 47 fF
-idac, vbp                                 126, 138 fF
+Area (qfg_ring.area_um2)                  11,139 um^2
+Wiring capacitance (qfg_ring.wiring_fF)   1,089 fF
 ========================================  ===============
 
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-Each ring node of the drawn ring carries 22 to 26 fF of wiring, against the 2 fF that the schematic used to estimate. The node capacitor XCN was therefore cut from 3.8 x 3.8 um to the smallest plate of the kit, 2 x 2 um, and the gate-capacitance devices XGN and XGP keep their 2/2 um. The node load is now the two 4 um^2 gate devices, the 4 um^2 MIM plate, the stage's own drains, the next stage's gates and the wiring.
-
-The target is the frequency of the schematic with its old wire loads (XCN 3.8 x 3.8 um, Cwo 2 fF, Cwn and Cwp 1 fF) in bench/ring_bias.sp, which runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 13 nA. The bias that the bench prints agrees within 2 mV between the two netlists at every corner (idac 0.550, vgn -0.241 and vgp -0.280 V at tt).
-
-========  =========================  ======================  ==========
-Corner    Schematic, wire loads      Extracted, XCN 2 x 2    Difference
-========  =========================  ======================  ==========
-tt        2.033 MHz                  2.059 MHz               +1.3%
-slow      1.997 MHz                  1.972 MHz               -1.2%
-fast      1.668 MHz                  1.646 MHz               -1.3%
-========  =========================  ======================  ==========
-
-The extracted frequency against the node plate, with XGN and XGP at 2/2 um:
-
-==========  ==========  ==========  ==========
-XCN (um)    tt (MHz)    slow (MHz)  fast (MHz)
-==========  ==========  ==========  ==========
-2.0         2.059       1.972       1.646
-2.05        2.050       1.962       1.639
-2.1         2.020       1.940       1.623
-2.5         1.959       1.866       1.591
-3.8         1.673       1.551       1.396
-==========  ==========  ==========  ==========
-
-The extracted ring runs about 2.5% lower against tt at both slow and fast than the schematic did, so no single plate matches all three corners. Moving load from gate oxide to MIM moves the two corners apart: XCN 2.8 x 2.8 um with XGN and XGP at 1.5/2 um gave 2.077, 1.948 and 1.715 MHz (slow -2.4%, fast +2.8%). The smallest plate with the 2/2 um gate devices splits the difference evenly and leaves the slow corner nearest its schematic, which is the corner closest to the top of the DAC range.
+Each ring node carries 22 to 26 fF of wiring. The node load is the two 4 um^2 gate devices XGN and XGP, the MIM plate XCN, the stage's own drains, the next stage's gates and the wiring. XCN sets where the trim search lands. With the present stage a 1.5 x 1.5 um plate would have centred the landing codes in the DAC range, but Magic's MIM generator draws no plate under 2 x 2 um, so XCN stays at 2 x 2 um. The whole circuit then lands on code 17 at tt, 28 or 29 at slow and 7 at fast, which leaves about 3 codes above slow and 7 below fast for mismatch.
 
 Gate time constants on the drawn ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 bench/qfg_tau.sp now names the ten gate waveforms once, with each probe written out as in the schematic (v(xdut.x1.gn)), and fits them in its loops by those names. signoff maps a probe onto the extracted net (x1_gn) only where the probe is written out in the deck, so the loops that built ``v(xdut.$gate)`` at run time found no vector on the extracted ring. The layout needs no extra labels.
 
-You run the bench on the extracted ring with ``signoff sim signoff/ringclock.toml qfg_tau --corner tt`` (add ``--samples 10`` at slow and fast). Each row holds ten mismatch samples.
+You run the bench on the extracted ring with ``signoff sim signoff/ringclock.toml qfg_tau --corner tt`` (add ``--samples 10`` at slow and fast). Each row holds ten mismatch samples. The figures below come from that bench on the present ring (`signoff sim` of qfg_tau at every corner, extracted ring).
 
 ========  =================  ============  ===============  ===========  ===========
 Corner    tau (us)           f (MHz)       duty (%)         ripple (mV)  offset (mV)
 ========  =================  ============  ===============  ===========  ===========
-tt        1.20 to 2.15       2.03 to 2.11  45.3 to 47.3     2.1 to 2.6   up to 15
-slow      1.23 to 3.00       1.21 to 1.70  38.6 to 49.0     3.2 to 22.1  up to 45
-fast      1.09 to 1.87       1.81 to 1.89  43.9 to 46.2     2.3 to 3.1   up to 11
+tt        1.01 to 1.90       1.83 to 1.90  49.3 to 51.2     2.5 to 3.0   up to 4.4
+slow      1.11 to 1.82       1.41 to 1.47  49.5 to 51.3     3.7 to 10.4  up to 6.5
+fast      1.06 to 1.78       2.33 to 2.40  48.2 to 51.0     2.7 to 3.2   up to 3.9
 ========  =================  ============  ===============  ===========  ===========
 
-Both rows are met (tau_min_us at least 0.5, tau_max_us at most 5). The time constants are 10 to 25% longer than on the schematic, because every gate carries about 25 fF of wiring beside its 0.1 pF.
+Both rows are met (tau_min_us at least 0.5, tau_max_us at most 5).
 
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/pair_on_wrong_line.patch puts the gates of stage 3's nfet-side pair on vgp, in the schematic and in the layout alike, so LVS still matches (checked with DRC and LVS on the patched tree). On the extracted ring at slow every one of the ten samples gives tau_max_us = 100, so qfg_tau_max fails. The entry for signoff/ringclock.toml is:
+tests/faults/pair_on_wrong_line.patch puts the gates of stage 3's nfet-side pair on vgp, in the schematic and in the layout alike, so LVS still matches. On the extracted ring at fast, where vgp sits near -0.07 V and the pair barely conducts, 8 of the 10 samples give tau_max_us = 100, so qfg_tau_max fails. At slow, where vgp sits near -0.64 V, the pair conducts hard and every sample gives tau_min_us = 0. The entry for signoff/ringclock.toml is:
 
 .. code-block:: toml
 
    [[fault]]
    patch = "tests/faults/pair_on_wrong_line.patch"
-   build = "make layout"
+   build = "make extract"
    fails = "spec:qfg_tau_max"
 
-Open points
-~~~~~~~~~~~
+Slow corner and mismatch on the drawn ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Slow corner under the QFG bias block
-   With the gate lines from qfg_bias, the extracted ring loses far more at slow than ring_bias shows. In qfg_tau without mismatch it runs at 1.522 MHz at slow against 1.715 MHz for the schematic with its wire loads (-11%), while tt gives 2.064 against 2.004 MHz and fast 1.856 against 1.881 MHz. The nfet-side gates sit 22 to 30 mV below idac instead of 14 to 19 mV. A schematic with lumped loads of the same size (25 fF on every node and gate, 3 fF from the input node to each gate) keeps the slow-to-tt ratio at 0.87, against 0.74 on the extraction, so the loss is not the size of the loads alone. A larger XCRN (6.5 x 6.5 um) slows slow further (1.430 MHz).
-
-   The same deck at slow, run on the extracted netlist with parts of its wiring removed, points at the couplings of the ring nodes and the gates:
-
-   ==========================================  ==========
-   Wiring kept                                 f (MHz)
-   ==========================================  ==========
-   none                                        2.469
-   on the bias and gate lines only             2.385
-   on the QFG gates only                       2.256
-   on the ring nodes only                      1.980
-   on the ring nodes and the QFG gates         1.840
-   all                                         1.522
-   ==========================================  ==========
-
-   The schematic without wire loads runs at 2.369 MHz on the same deck, so the drawn devices themselves are not slower.
-
-Mismatch spread at slow
-   Two of the ten samples at slow run at 1.21 and 1.37 MHz, with every nfet-side gate about 40 mV below its line and gate-line ripple of 13 and 22 mV. The schematic with its wire loads spread over 1.63 to 1.79 MHz on the same bench, with offsets of 17 to 25 mV. A tree with the planted fault, whose device order differs, gave 1.47 to 1.78 MHz, so the outliers depend on the draw. At 1.21 MHz the slow corner would need a code above 31.
-
-Whole circuit not rerun
-   The trim search and the landing codes of the whole circuit were not rerun on the extracted ring.
+On the first drawn ring the extracted wiring cost far more at slow than at tt (1.522 MHz against 1.715 MHz for the schematic with its wire loads in qfg_tau), mostly through the couplings of the ring nodes and the gates, and two of ten slow samples ran at 1.21 and 1.37 MHz with gate offsets near 40 mV. On the present ring the ten slow samples of qfg_tau span 1.41 to 1.47 MHz with offsets up to 6.5 mV, and the whole circuit, run on the extracted core, lands every corner inside the DAC range.

@@ -11,11 +11,11 @@ snap internal
 # Device types
 # Wide devices are drawn as equal parallel fingers (the count is in the rows below),
 # which keeps every row near the height of the starve devices.
-device_type starve_p sky130_fd_pr__pfet_01v8_lvt w 4.8 l 2 nf 1 topc 1 botc 0
-device_type switch_p sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 topc 1 botc 0
+device_type starve_p sky130_fd_pr__pfet_01v8_lvt w 7.2 l 2 nf 1 topc 1 botc 0
+device_type switch_p sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 topc 1 botc 0
 device_type load_p sky130_fd_pr__pfet_01v8_lvt w 2 l 2 nf 1 topc 1 botc 0
-device_type switch_n sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 topc 0 botc 1
-device_type starve_n sky130_fd_pr__nfet_01v8 w 2.8 l 2 nf 1 topc 0 botc 1
+device_type switch_n sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 0 botc 1
+device_type starve_n sky130_fd_pr__nfet_01v8 w 4.2 l 2 nf 1 topc 0 botc 1
 device_type load_n sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 topc 0 botc 1
 device_type preset_lvt sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.15 nf 1 topc 0 botc 1
 device_type preset_n sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 botc 1
@@ -29,8 +29,8 @@ device_type tap_p sky130_fd_pr__pfet_01v8_lvt w 1 l 0.7 nf 1 topc 1 botc 0
 device_type tap_n sky130_fd_pr__nfet_01v8 w 2.8 l 0.15 nf 1 topc 0 botc 1
 device_type coupling sky130_fd_pr__cap_mim_m3_1 w 2 l 2
 device_type node sky130_fd_pr__cap_mim_m3_1 w 2 l 2
-device_type rail_n sky130_fd_pr__cap_mim_m3_1 w 5.5 l 5.5
-device_type rail_p sky130_fd_pr__cap_mim_m3_1 w 4.5 l 4.5
+device_type rail_n sky130_fd_pr__cap_mim_m3_1 w 9 l 9
+device_type rail_p sky130_fd_pr__cap_mim_m3_1 w 7.5 l 7.5
 
 # Global trunks, left of the rows
 set x_trunks [um 1]

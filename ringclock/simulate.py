@@ -1,7 +1,10 @@
 """Whole-circuit transients of the ringclock macro in ngspice."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,6 +18,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_1",)
 DRAWN = ("trim_dac", "qfg_ring")
 EXTRACTED = ROOT / "build" / "extracted"
+MERGED = ROOT / "build" / "merged"
+RUN_CACHE = ROOT / "build" / "runcache"
+COSIM = ROOT / "build" / "cosim" / "seq_cosim.so"
+COMMENT = re.compile(r"(?m)^\*.*\n?")
+INCLUDE = re.compile(r'(?im)^\s*\.(?:include|lib)\s+"?([^"\s]+)"?')
 
 
 class SimulationError(RuntimeError):
@@ -25,6 +33,25 @@ def trim_bits(code):
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def fingerprint(text, folder, digest, seen=None, aliases=None):
+    """Adds a deck's text, and the text of every file that it includes outside the kit, to a hash.
+
+    Comment lines, such as a header's first line that names its point or a netlist's that names its bench, are left
+    out. The kit's model files are fixed on this machine, so they count by their paths alone. aliases maps an
+    include name as hashed to the file that it stands for.
+    """
+    seen = set() if seen is None else seen
+    digest.update(COMMENT.sub("", text).encode())
+    for name in INCLUDE.findall(text):
+        path = (Path(folder) / (aliases or {}).get(name, name)).resolve()
+        if path in seen or path.is_relative_to(KIT.resolve()):
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise SimulationError(f"the deck includes {path}, which is missing")
+        fingerprint(path.read_text(errors="replace"), path.parent, digest, seen)
 
 
 class Setup:
@@ -52,7 +79,8 @@ class Setup:
 
         rescap is "typical", "high" or "low", for the resistors and capacitors together. The drawn blocks come from
         their extracted netlists in the folder extracted (written by `make extract`), or from their schematics where
-        extracted is None.
+        extracted is None. From the default folder the trim DAC's netlist is the one with merged fingers that signoff
+        simulates too.
         """
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -75,6 +103,8 @@ class Setup:
             source = ROOT / "circuit" / f"{leaf}.spice"
             if extracted is not None and leaf in DRAWN:
                 source = Path(extracted) / f"{leaf}.spice"
+                if leaf == "trim_dac" and Path(extracted) == EXTRACTED:
+                    source = MERGED / f"{leaf}.spice"
                 if not source.is_file():
                     raise SimulationError(f"{source} is missing; run make extract first")
             cells.append(f'.include "{source}"')
@@ -151,7 +181,49 @@ class Setup:
             ".end",
         ]
         (self.folder / f"{stem}.sp").write_text("\n".join(deck) + "\n")
+        return self.simulate(stem, deck)
+
+    def key(self, stem, deck):
+        """A hash of everything that the transient depends on: the deck, the files it includes, the cosimulated
+        sequencer, ngspice's start-up file and ngspice itself."""
+        digest = hashlib.sha256()
+        neutral = "\n".join(deck).replace(stem, "RUN").replace(str(self.netlist), "NETLIST")
+        fingerprint(neutral, self.folder, digest, aliases={"RUN.header.spice": f"{stem}.header.spice",
+                                                           "NETLIST": str(self.netlist)})
+        for path in (COSIM, self.folder / ".spiceinit", Path(shutil.which("ngspice") or "ngspice")):
+            digest.update(path.read_bytes() if path.is_file() else b"missing")
+        return digest.hexdigest()
+
+    def simulate(self, stem, deck):
+        """Runs the deck in ngspice, or takes the waveform of an earlier run of the very same deck.
+
+        Benches at different supplies and temperatures share their trim search, which runs at 27 C and 1.6 V, and
+        the function, current and duty benches share their wake-up run. ngspice gives the same waveform for the same
+        deck, so each such transient runs once and the others copy its waveform from build/runcache, keyed by a
+        hash of the deck and every file it reads. The run's log says where a waveform came from.
+        """
         log = self.folder / f"{stem}.log"
+        data = self.folder / f"{stem}.dat"
+        RUN_CACHE.mkdir(parents=True, exist_ok=True)
+        key = self.key(stem, deck)
+        cached_data, cached_log = RUN_CACHE / f"{key}.dat", RUN_CACHE / f"{key}.log"
+        with open(RUN_CACHE / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if cached_data.is_file() and cached_log.is_file():
+                shutil.copyfile(cached_data, data)
+                log.write_text(f"* waveform of an identical earlier run (run cache {key[:16]}), whose log follows\n"
+                               + cached_log.read_text(errors="replace"))
+                print(f"{stem}: waveform of an identical earlier run (run cache {key[:16]})", flush=True)
+                return read_wrdata(data)
+            self.ngspice(stem, log)
+            waveform = read_wrdata(data)
+            for source, target in ((data, cached_data), (log, cached_log)):
+                partial = target.with_suffix(".part")
+                shutil.copyfile(source, partial)
+                partial.rename(target)
+            return waveform
+
+    def ngspice(self, stem, log):
         environment = dict(os.environ)
         environment.setdefault("SPICE_USERINIT_DIR", str(self.folder))
         with open(log, "w") as output:
@@ -162,4 +234,3 @@ class Setup:
                     if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted)", line)]
         if done.returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {log}: {problems[0] if problems else f'exit code {done.returncode}'}")
-        return read_wrdata(self.folder / f"{stem}.dat")
