@@ -10,11 +10,11 @@ XMNS nm gn vlow vss sky130_fd_pr__nfet_01v8 L=2 W=8.4 nf=1 ad=2.44 as=2.44 pd=17
 
 * node capacitance
 * Most of the node load is gate oxide, whose corner moves against the resistor and
-* MIM corners, so the untrimmed spread stays inside the DAC range. XCN trims the
-* node to the landing codes with the drawn wiring (about 25 fF a node).
-XCN out vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ the generator's smallest plate; lands tt near code 17, ss near 28 and ff near 7
-XGN vss out vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGP vring out vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MIM corners, so the untrimmed spread stays inside the DAC range. XGN and XGP set
+* the landing codes with the drawn wiring (about 25 fF a node).
+XCN out vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ the generator's smallest plate
+XGN vss out vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.8 nf=1 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ gate-oxide load; 1.8 rather than 2 centres the landing codes, since XCN is at its smallest
+XGP vring out vring vring sky130_fd_pr__pfet_01v8_lvt L=2 W=1.8 nf=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
 
 * nfet starving gate
 XCCN in gn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ couples the stage input into the gate, against XCRN

@@ -13,16 +13,15 @@ XM2 pass_gate vref tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keeps XM1 saturated at 1.3 V
 XM4 pass_gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 
-* tail resistor, 3 R_u
-* The tail current is (vref - vgs) / 3 R_u, about 0.15 uA at typical, so the OTA needs no bias input.
+* tail resistor, 2 R_u
+* The tail current is (vref - vgs) / 2 R_u, about 0.22 uA at typical, so the OTA needs no bias input.
 * It sets how fast the pass gate follows a supply step, so it is not smaller.
 XRT1 tail tail1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, 400 kOhm
-XRT2 tail1 tail2 vss sky130_fd_pr__res_high_po W=0.35 L=401
-XRT3 tail2 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
+XRT2 tail1 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
 XMT tail_switch pdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd switch, drop under 1 mV
 
 * raised tail while hold is high
-* hold shorts two of the three tail units, so the OTA slews the Miller capacitor about three times faster.
+* hold shorts one of the two tail units, so the OTA slews the Miller capacitor about twice as fast.
 * The capacitor on tail1 makes the tail current fall over about 0.3 us when hold falls. A step lets the mirror lag and kicks vring by 13 mV.
 XMH tail1 hold tail_switch vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge into the tail
 XCS tail1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF with 270 kOhm
@@ -36,7 +35,7 @@ XMG pass_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=
 * The Miller capacitor ties the pass gate to vring, so in a supply step the pass device sees the
 * whole step until the OTA moves its gate. A small capacitor and a larger tail keep that short.
 XRZ pass_gate zero vss sky130_fd_pr__res_high_po W=0.35 L=802 $ 2 R_u, zero near the output pole
-XCC zero vring sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF
+XCC zero vring sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.24 pF
 
 * divider, 5 R_u tapped at 3/5
 XRD1 vring divider1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, as in the V-to-I converter
@@ -44,6 +43,14 @@ XRD2 divider1 feedback vss sky130_fd_pr__res_high_po W=0.35 L=401
 XRD3 feedback divider3 vss sky130_fd_pr__res_high_po W=0.35 L=401
 XRD4 divider3 divider4 vss sky130_fd_pr__res_high_po W=0.35 L=401
 XRD5 divider4 vss vss sky130_fd_pr__res_high_po W=0.35 L=401
+
+* divider capacitors
+* XCFT across the upper 2 R_u and XCFB under the tap keep the divider at 3/5 well past crossover,
+* which adds phase lead. XCFB goes to vdd rather than vss, so a supply ramp drives the tap
+* by about C_FB dV/dt 1.2 R_u, the offset the OTA needs to move the pass gate and Miller capacitor
+* with vdd, and the rail no longer has to sag or rise to provide it.
+XCFT feedback vring sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ 0.33 pF, 1.5 C_FB
+XCFB feedback vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF
 
 * rail capacitor
 XCR vring vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF

@@ -208,19 +208,62 @@ Gate line behind vdd in supply steps
 Rail regulator supply rejection
    With a Miller capacitor the rail moved by -12% and +9% in the steps. A capacitor from the pass gate to vdd lowered the phase margin without helping, a larger rail capacitor does not change the rejection below crossover, and cascode compensation needs far more current in the cascode than the 50 nA OTA has. The larger tail and smaller Miller capacitor halve the excursion. A 2 R_u tail halves it again at slow but leaves 40 degrees at fast and heavy load.
 
+Ring rail sagged in supply steps
+   With the Miller capacitor alone, a 0.3 V step of vdd in 1 us moved the ring rail from about 0.99 V to 0.918 V at slow (ss, -20 C, code 29) and the ring period to 632 ns (+26%). The pass device's V_SG moved by only 8 mV, but at 3 uA in weak inversion that is a quarter of its current. The OTA can move the pass gate with vdd only by driving C_C dV/dt (60 to 75 nA) into the Miller capacitor, and at slow its 75 nA per side needs about 45 mV at the tap for that, which the rail had to provide by sagging. The fix makes the divider supply that offset. XCFB (0.2 pF) from the tap to vdd injects C_FB dV/dt into the tap's 1.2 R_u, and XCFT (0.33 pF, 1.5 C_FB) across the upper 2 R_u keeps the divider at 3/5 well past crossover, which adds phase lead. The lead paid for a 2 R_u tail (0.22 uA at typical) and a 0.24 pF Miller capacitor. In a standalone regulator with a 3 uA load the rail now stays within -1.7% and +1.3% through the steps at every corner (it was -8.5% and +6.4% at slow), and the phase margin rose at every corner.
+
+Capacitor from the pass gate to vdd
+   A capacitor from the pass gate to vdd made the steps worse (0.2 to 1 pF gave -8.9% to -12.6% at slow, against -8.5% without it). During a steady ramp the gate already follows vdd, so the capacitor carries no current and can't relieve the OTA. It only loads the gate node, which lowers the second pole and leaves the loop ringing after each ramp.
+
+Capacitor on the OTA mirror
+   A capacitor from the OTA mirror node to vss turns the mirror's own supply tracking into a pull on the pass gate of C dV/dt. From 0.1 to 0.24 pF it cut the slow corner's excursion from -8.5% to -4.9%, but the lower mirror pole cost 6 to 16 degrees, so the fast corner fell to 34 to 43 degrees at light load, and the pull-down is limited to the mirror's 75 nA.
+
+Divider feed-forward without the upper capacitor
+   XCFB alone (0.2 pF) brought the slow step to -3.4% and +1.3%, but the tap's pole lowered the phase margin to 31 degrees at fast and light load. A larger XCFB with XCFT did worse (0.45 pF gave -5.1% and +4.9%), because the tap then holds its offset for R (C_FB + C_FT), about 0.5 us, after the ramp ends and the rail overshoots.
+
+Supply steps with the divider feed-forward
+   The whole circuit from power-down with vdd stepping by 0.3 V in 1 us every 4 us (codes 29, 17 and 7) gave the following.
+
+   =======  ==================  ==================  ====================  ====================
+   Corner   Rail before (V)     Rail after (V)      Ring period before    Ring period after
+   =======  ==================  ==================  ====================  ====================
+   slow     0.910 to 1.070      0.975 to 1.016      480 to 632 ns         495 to 563 ns
+   tt       not rerun           0.977 to 1.019      about -5% to +6%      471 to 527 ns
+   fast     0.938 to 1.061      0.961 to 1.031      482 to 527 ns         487 to 523 ns
+   =======  ==================  ==================  ====================  ====================
+
+   The rail's range includes about 20 mV of ripple from the ring's own switching at fast, which is there without any step. At slow the ring still moves to 563 ns after an up-step and 495 ns after a down-step, so the 8% row is missed there (12.6% from 500 ns), but the rail is no longer the cause. The V-to-I gate line (idac) drops by 5 to 6 mV after each up-step and rises by the same after each down-step, and the slow corner's steady period is already 531 ns at 1.3 V against 512 ns at 1.6 and 1.9 V.
+
+   The supply-step bench with the trimmed code (28 at slow, with or without the change) gives 12.7% at slow (21.1% before), 5.6% at tt and 3.7% at fast, with no runt and no drop of clk_ok. The rail loop's phase margin rose at every corner, because XCFT adds more lead than the faster OTA costs.
+
+   =======  ===================  ===================
+   Corner   Light load (deg)     Heavy load (deg)
+   =======  ===================  ===================
+   slow     76.2 (was 63.7)      77.4 (was 79.1)
+   tt       69.6 (was 56.0)      67.2 (was 63.8)
+   fast     64.2 (was 50.0)      65.1 (was 56.8)
+   =======  ===================  ===================
+
+   The 2 R_u tail adds about 0.08 uA at tt (run current 4.53 uA against 4.46 uA). hold still leaves one R_u in the tail, so the wake-up current of the OTA is unchanged, and the wake time stays at 8.2 to 12.5 us over the corners and temperatures. The new capacitors add about 0.6 pF of MIM area (XCFT, XCFB and the larger XCC).
+
 Ring raced during the start-up window
    The diode landing holds the reference at its own current plus the kick current, 3 to 9 times its final value, until the window closes. The block bench does not see this, but the whole circuit does: at typical, 85 C and code 24 the first 17 clk_raw periods were 81 to 450 ns instead of about 570 ns, so the sequencer counted its 16 cycles by 5.46 us (11.99 us with the first-cut converter in the same run), and the first gated period was 15.3% off at 85 C and 7.6% at -20 C against the 8% limit. A weaker kick keeps the landing near the final current but stretches the start-up to 6 to 8 us. The landing needs to stop near the final current while the pull-down stays strong, for example by switching the kick off with a small replica of the reference fingers compared against a copy of the set current. Until then the converter meets its block rows but not the wake-up rows of the macro. The 108 ns clk_out pulse counted as a runt in the same bench appears with the first-cut converter too. The whole-circuit runs at fast then showed the same race, clk_ok 2.7 us after release at 27 C and 1.9 V and a frequency 34% off at clk_ok, so the converter was returned to the first cut. A fix must end the kick on a replica of the reference reaching the set current.
 
 Frequency drift over temperature after the pfet_01v8 pairs
    With the pfet_01v8 pseudo-resistors and the sizes that brought the mismatch down, the ring fed with a fixed 640 nA on an ideal 1.0 V rail (bench/ring_bias.sp, tt) moved from 27 C by +8.4% at -20 C and -12.3% at 85 C, against -1.3% at 85 C for the first cut's ring. With the resistor's own -3% at 85 C, the whole macro lands about 15% low at 85 C and about 9% high at -20 C, so freq_error and first_period miss, and the supply-step row misses at fast. The first cut's sizes with the new pairs gave -8.0% at 85 C, and the same ring with its presets held closed (no boost) gave -9.3% against -3.1% for the first cut, so both the boost and the plain starved stage lost their balance.
 
-   A search on the ring alone, with an estimated wiring load, the real qfg_bias and a resistor-referenced feed, traced the plain stage's drift to its switch devices. The nfet_01v8 1/0.15 and pfet_01v8_lvt 2/0.35 switches need only about 0.93 V of V_GS together at tt, so both conduct over part of the input swing, and the overlap widens as the thresholds fall when hot. A pfet_01v8 switch (L = 0.15, W = 3) with an nfet switch of L = 0.5 leaves a dead zone instead, so the plain stage speeds up when hot, and larger rail capacitors (XCRN 9 x 9 um, XCRP 7.5 x 7.5 um) cut the boost gain to about 1.6, which falls less with temperature. With starve devices of 8.4/2 (nfet) and 14.4/2 (lvt pfet), XCN 2.45 x 2.45 um and the gate-line sinks at 4 I_r, that search gave a drift from 27 C of -0.7% and -0.6% at tt, -3.3% and +0.6% at ss, and +0.3% and -3.7% at ff (at -20 and 85 C), with tau of 1.0 to 1.6 us and a duty near 50%. It widens the untrimmed spread from ss to ff to about 1.62, which puts ff near code 2 with mismatch, and slows the gates' recovery after the presets open. These sizes are now the design, drawn and extracted. The generator's smallest MIM plate is 2 x 2 um, so XCN could not go below that to centre the landing codes; with it the trim search lands on code 17 at tt, 29 at slow and 7 at fast. With the core extracted (`signoff sim` of the freq and wakeup benches at every corner), freq_error is at most 6.2% (slow, -20 C, 1.3 V; tt 3.9%, fast 1.9%), the first gated period is within 6.2%, and no runt appears at any wake-up point.
+   A search on the ring alone, with an estimated wiring load, the real qfg_bias and a resistor-referenced feed, traced the plain stage's drift to its switch devices. The nfet_01v8 1/0.15 and pfet_01v8_lvt 2/0.35 switches need only about 0.93 V of V_GS together at tt, so both conduct over part of the input swing, and the overlap widens as the thresholds fall when hot. A pfet_01v8 switch (L = 0.15, W = 3) with an nfet switch of L = 0.5 leaves a dead zone instead, so the plain stage speeds up when hot, and larger rail capacitors (XCRN 9 x 9 um, XCRP 7.5 x 7.5 um) cut the boost gain to about 1.6, which falls less with temperature. With starve devices of 8.4/2 (nfet) and 14.4/2 (lvt pfet), XCN 2.45 x 2.45 um and the gate-line sinks at 4 I_r, that search gave a drift from 27 C of -0.7% and -0.6% at tt, -3.3% and +0.6% at ss, and +0.3% and -3.7% at ff (at -20 and 85 C), with tau of 1.0 to 1.6 us and a duty near 50%. It widens the untrimmed spread from ss to ff to about 1.62, which puts ff near code 2 with mismatch, and slows the gates' recovery after the presets open. These sizes are now the design, drawn and extracted, with XCN at 2 x 2 um and the gate devices at 1.8/2 um (see the landing codes below). With the core extracted (`signoff sim` of the freq and wakeup benches at every corner), freq_error is at most 6.8% (slow, -20 C, 1.3 V; tt 3.6%, fast 2.3%), the first gated period is within 6.8%, and no runt appears at any wake-up point.
 
 Gate time constant fit misread a partly coupled step (qfg_tau)
    With the larger rail capacitors, one slow sample gave tau_max_us = 100 although every gate recovered. Part of the line step reaches a gate at once through the gate capacitance of its pseudo-resistor pair, so at slow sample 10 two pfet-side gates had only 2.9 mV left to recover of a 10 mV step, and the bench's rule (a recovery under 30% of the step means 5 us or more) gave them 100 us. Their three window means fell as an exponential of 1.33 us. The bench now fits any gate whose mean shrinks from window to window, gives 100 us only to a gate that does not recover within the windows, and gives 0 to one that has settled within 5% of the step by the first window. All ten slow samples then lie at 1.11 to 1.82 us. The planted pair on the wrong gate line is still caught, now for the reason it should be: at fast the pair barely conducts and 8 of 10 samples give 100 us (qfg_tau_max), and at slow it conducts hard and every sample gives 0 (qfg_tau_min).
 
 Whole-circuit transients too slow for the CI budget
    CI took 2664 s and 329 core-minutes, against 30 minutes and the 180 core-minutes that a 2-core machine needs to finish in 120 minutes. Two causes were found. Every whole-circuit bench ran its own trim search at 27 C and 1.6 V, three or four transients of 16 us each, at every supply and temperature point, although the search depends only on the corner, so 34 searches ran where 3 give the same result. And Magic writes the trim DAC's 101 unit fingers and its dummies as 211 devices, which made every transient about 50% slower than with the DAC's schematic (72.6 s against 48.3 s of CPU for one 16 us transient). The benches now keep each transient's waveform in build/runcache under a hash of the deck and of every file that it reads (the kit's model files by path), so a transient that another bench has already run is copied instead, and each run's log says so. The trim DAC is simulated from its extraction with the parallel fingers merged into one instance each with m and mult set to their count (layout/merge_fingers.py, run by make extract). Every capacitor stays, shorted dummies go, and the kit's mismatch scales with mult. One 16 us transient then takes 44.5 s, and the frequency at code 30 agrees within 0.03% with the unmerged extraction (2.36507 against 2.36452 MHz at tt).
+
+Landing codes against the DAC range after the temperature fix
+   With the new stage sizes and XCN at 2 x 2 um, the ten trim samples at slow had an untrimmed mean of 1.568 MHz at code 14 with a sigma of 1.70%, and the frequency rose by about 1.88% of f(14) a code. A die at -3 sigma (1.488 MHz) would have needed code 32.3, so it could not be trimmed within 1.5%, while fast at +3 sigma still had 4 codes to spare. Magic's generator draws no MIM plate under 2 x 2 um, so the gate-capacitance devices XGN and XGP were narrowed from 2 to 1.8 um, which raised the ring by 3.1% at slow, 3.8% at tt and 4.6% at fast. On the whole circuit the trim search now lands on code 15 at tt, 26 at slow and 5 at fast. With the samples' sigma at -3 sigma at slow and +3 sigma at fast, the line f = a (N0 + code) puts the codes needed at about 30 and 2, inside the range at both ends. untrimmed_spread gives 1.37 to 1.56% and trim_reach at most 1.15% over the thirty samples (signoff sim of trim at every corner, extracted core).
+
+Supply steps at slow (open)
+   With XCF in the converter and the divider feed-forward in the regulator, every clk_out period stays within 5.7% at tt and 3.7% at fast while vdd steps, but the slow corner still reaches 12.7%. The rail stays within 2.5% there. The V-to-I gate line still lets idac drop by 5 to 6 mV after each up-step and rise by as much after each down-step, which moves the ring period to 563 and 495 ns, and at -20 C the slow corner's steady period is already 531 ns at 1.3 V against 512 ns at 1.6 and 1.9 V. A fix has to hold idac through the step, for example with a larger XCF at slow only, which the other corners do not allow, or with a gate-line follower whose body moves with its source. supply_step_period stays in signoff/pending.
 
 Slow restart after a short pd pulse (open)
    A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.

@@ -107,8 +107,8 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
    * - R16
      - At tt and code 13 a vdd step of 0.3 V in 1 us moved vring by -12% and +19%, and clk_out periods reached 11% off while clk_ok was high.
      - serious
-     - The rail regulator's loop is widened (OTA tail of 3 R_u, Miller capacitor of 0.2 pF, nulling resistor of 2 R_u), which halves the rail's excursion. A feed-forward from vdd to the V-to-I set point, which cut the gate line's lag to about a quarter, came with a start-up that was not taken and left with it.
-     - supply_step at tt, slow and fast (rows supply_step_period, supply_step_runt and supply_step_ok); supply_step_period stands in signoff/pending
+     - A capacitor from vdd to the V-to-I set point (XCF, clamped in power-down) cuts the gate line's lag to about a quarter. In the rail regulator a capacitor from the divider tap to vdd drives the OTA's offset from the ramp itself, and one across the upper divider adds phase lead, which paid for a 2 R_u tail. The rail then stays within 2.5% through the steps at every corner, and the periods within 5.7% at tt and 3.7% at fast. At slow the V-to-I current still moves by a few percent in each step, and the periods reach 12.7%.
+     - supply_step at tt, slow and fast (rows supply_step_period, supply_step_runt and supply_step_ok); supply_step_period stands in signoff/pending for the slow corner
    * - R17
      - At fs, 27 C the pfet-side gate means drifted with a time constant of about 12 us, so the period moved from 441 ns at clk_ok to about 500 ns 50 us later, and the trim search picked a code that settled 10.7% off.
      - serious
@@ -122,7 +122,7 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
    * - R19
      - The untrimmed frequency had a mismatch sigma of about 5% at slow, so a die at -3 sigma reached only about 1.86 MHz at code 31.
      - serious
-     - The ring's bias diodes and copies are stacks of L = 2 segments of about 200 um^2 each and the starve devices have about 3% current sigma each, and the typical landing code is re-centred. The DAC units match to 3.4 to 4.3% sigma, not the 2.5% assumed, so the spread is still about 2.1% at typical.
-     - trim on ten samples at every corner, and the row untrimmed_spread (sigma over mean at most 0.02), which stands in signoff/pending
+     - The ring's bias diodes and copies are stacks of L = 2 segments of about 200 um^2 each and the starve devices have about 3% current sigma each. The node load is set so that the trim search lands on code 15 at tt, 26 at slow and 5 at fast, and the line f = a (N0 + code) puts a slow die at -3 sigma near code 30 and a fast die at +3 sigma near code 2.
+     - trim on ten samples at every corner (trim_reach), and the project row untrimmed_spread (sigma over mean at most 0.02)
 
 The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.

@@ -51,10 +51,11 @@ XMPI (switch_p)           2/0.35 um lvt                3/0.15 um pfet_01v8
 XMNI (switch_n)           1/0.15 um                    1/0.5 um
 XMNS (starve_n)           2 fingers of 2.8/2 um        2 fingers of 4.2/2 um
 XCRN, XCRP (rail caps)    5.5 and 4.5 um square        9 and 7.5 um square
+XGN, XGP (load_n, load_p) 2/2 um                       1.8/2 um
 XCN (node)                2 x 2 um                     2 x 2 um
 ========================  ===========================  ===============================
 
-``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 53 nA (four DAC units, as qfg_bias sinks them), and gives 1.864 MHz at tt, 1.564 MHz at slow and 2.120 MHz at fast.
+``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 53 nA (four DAC units, as qfg_bias sinks them), and gives 1.936 MHz at tt, 1.612 MHz at slow and 2.217 MHz at fast.
 
 ========================================  ===============
 Figure (signoff, extracted layout)        Value
@@ -66,7 +67,7 @@ Wiring capacitance (qfg_ring.wiring_fF)   1,089 fF
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-Each ring node carries 22 to 26 fF of wiring. The node load is the two 4 um^2 gate devices XGN and XGP, the MIM plate XCN, the stage's own drains, the next stage's gates and the wiring. XCN sets where the trim search lands. With the present stage a 1.5 x 1.5 um plate would have centred the landing codes in the DAC range, but Magic's MIM generator draws no plate under 2 x 2 um, so XCN stays at 2 x 2 um. The whole circuit then lands on code 17 at tt, 28 or 29 at slow and 7 at fast, which leaves about 3 codes above slow and 7 below fast for mismatch.
+Each ring node carries 22 to 26 fF of wiring. The node load is the two gate devices XGN and XGP, the MIM plate XCN, the stage's own drains, the next stage's gates and the wiring. The node load sets where the trim search lands. Magic's MIM generator draws no plate under 2 x 2 um, so XCN stays there and the gate devices were narrowed from 2 to 1.8 um instead, which raised the ring at 0.64 uA by 3.8% at tt, 3.1% at slow and 4.6% at fast. That centres the corners' mismatch spread in the DAC range (design notes).
 
 Gate time constants on the drawn ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,10 +13,10 @@ snap internal
 # which keeps every row near the height of the starve devices.
 device_type starve_p sky130_fd_pr__pfet_01v8_lvt w 7.2 l 2 nf 1 topc 1 botc 0
 device_type switch_p sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 topc 1 botc 0
-device_type load_p sky130_fd_pr__pfet_01v8_lvt w 2 l 2 nf 1 topc 1 botc 0
+device_type load_p sky130_fd_pr__pfet_01v8_lvt w 1.8 l 2 nf 1 topc 1 botc 0
 device_type switch_n sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 0 botc 1
 device_type starve_n sky130_fd_pr__nfet_01v8 w 4.2 l 2 nf 1 topc 0 botc 1
-device_type load_n sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 topc 0 botc 1
+device_type load_n sky130_fd_pr__nfet_01v8 w 1.8 l 2 nf 1 topc 0 botc 1
 device_type preset_lvt sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.15 nf 1 topc 0 botc 1
 device_type preset_n sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 botc 1
 device_type pseudo sky130_fd_pr__pfet_01v8 w 2 l 2 nf 1 topc 1 botc 0
