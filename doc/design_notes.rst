@@ -265,5 +265,8 @@ Landing codes against the DAC range after the temperature fix
 Supply steps at slow (open)
    With XCF in the converter and the divider feed-forward in the regulator, every clk_out period stays within 5.7% at tt and 3.7% at fast while vdd steps, but the slow corner still reaches 12.7%. The rail stays within 2.5% there. The V-to-I gate line still lets idac drop by 5 to 6 mV after each up-step and rise by as much after each down-step, which moves the ring period to 563 and 495 ns, and at -20 C the slow corner's steady period is already 531 ns at 1.3 V against 512 ns at 1.6 and 1.9 V. A fix has to hold idac through the step, for example with a larger XCF at slow only, which the other corners do not allow, or with a gate-line follower whose body moves with its source. supply_step_period stays in signoff/pending.
 
+Frequency still settling at clk_ok (open)
+   The long runs of make settle (doc/settling.rst) find the frequency at clk_ok within 0.87% of its value 50 us later at nine of the ten corners and crossings, but 1.38% high at ff, 85 C, 1.9 V with the resistors and capacitors high, where the trim search lands on code 21. The drift is slower than the QFG gates' time constant of 1 to 2 us, and its cause has not been traced. settling_runs stays in signoff/pending.
+
 Slow restart after a short pd pulse (open)
    A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.
