@@ -6,10 +6,10 @@ Vring vring 0 1.0
 Vneg vneg 0 -0.8
 
 * The ring takes the DAC current of code 14 at typical, and each gate line is sunk
-* by four DAC units (4 I_r), as in the gate-line bias block.
+* by five DAC units (5 I_r), as in the gate-line bias block.
 Iidac vdd idac 640n
-Ivgn vgn vneg 53n
-Ivgp vgp vneg 53n
+Ivgn vgn vneg 66n
+Ivgp vgp vneg 66n
 
 * power-down released at 0.5 us, preset held for four cycles
 Vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)

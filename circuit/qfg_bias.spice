@@ -26,7 +26,7 @@ XBN1 phase_b osc foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=
 XBN2 phase_b phase_a foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * flying capacitors, bottom plate on the driver
-XCFA fly_a phase_a sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 $ droop under 0.1 V at the 130 nA load
+XCFA fly_a phase_a sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 $ droop about 0.1 V at the 160 nA load of the sinks
 XCFB fly_b phase_b sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7
 
 * cross-coupled pump switches
@@ -50,8 +50,8 @@ XRC diode vss feed feed sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.1
 
 * sinks in the deep n-well
 XSD diode diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN vgn diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 I_r, so each pair device carries I_r
-XSP vgp diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSN vgn diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 I_r, so each pair device carries 1.25 I_r and the gates settle on the bias lines before clk_ok
+XSP vgp diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * p-well to deep n-well junction, well ring at vss
 * The kit's junction model has a series resistance of 0.9 nOhm and, at the drawn well
