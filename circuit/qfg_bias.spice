@@ -58,7 +58,7 @@ XSP vgp diode vneg vneg sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=2
 * area of about 150 um^2, injects microamperes of numerical current into vneg in a
 * transient. The diode is therefore kept at a token area and its 58 fF of junction
 * capacitance (AC value at 0.8 V reverse) is carried as an estimated load.
-XDW vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=150e-12 perim=50e-6
+XDW vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=150e-12 perim=50e-6 $ the kit's scale reads these in um, so this is a token area
 Cdw vneg vss 58f
 
 * wire loads

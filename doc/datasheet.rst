@@ -8,7 +8,7 @@ Every starving gate of the ring is quasi-floating. It is coupled through a MIM c
 QFG bias
 --------
 
-A pfet_01v8 pair passes the few nanoamperes that set its resistance only with its gate well below the bias line, and at the slow corner that is below ground. The pairs' gates therefore share two gate lines, vgn for the nfet-side pairs and vgp for the pfet-side ones. Each gate line is the gate and drain of a replica of four pair units whose source is its bias line, so the pairs follow the replica over supply, temperature and process. A sink pulls four times I_r out of each replica into a negative rail, vneg, where I_r is one trim DAC unit taken from the V-to-I gate line through a cascode.
+A pfet_01v8 pair passes the few nanoamperes that set its resistance only with its gate well below the bias line, and at the slow corner that is below ground. The pairs' gates therefore share two gate lines, vgn for the nfet-side pairs and vgp for the pfet-side ones. Each gate line is the gate and drain of a replica of four pair units whose source is its bias line, so the pairs follow the replica over supply, temperature and process. A sink pulls five times I_r out of each replica into a negative rail, vneg, where I_r is one trim DAC unit taken from the V-to-I gate line through a cascode.
 
 vneg is made inside the macro by a two-phase charge pump whose phases are driven from the ring tap on the ring rail. It sits near -0.87 V while the ring runs and never falls below -1.0 V. Every node below ground touches only pfet gates, p+ diffusion in n-wells at 0 V or above, and the p-well of a deep n-well that holds the sinks, so no junction of the tag's substrate is forward biased. No device sees more than 1.62 V between any two terminals at 1.9 V.
 

@@ -61,7 +61,7 @@ Clock gate
    ======================  ==================================================  ==========================================
 
 QFG bias
-   The table was taken at ss, -20 C, 1.3 V, settled, code 14, with the sinks at 2 I_r and 4 um wide. The sinks have since doubled in width and current, which keeps their V_GS, and vneg sits 0.07 V lower while the ring runs (qfg_tau prints -0.87 to -0.89 V).
+   The table was taken at ss, -20 C, 1.3 V, settled, code 14, with the sinks at 2 I_r and 4 um wide. The sinks have since grown to 5 I_r and 10 um, which keeps their V_GS. vneg sits about 0.05 V lower than in the table while the ring runs (qfg_tau prints -0.84 to -0.87 V), and the vgp sink keeps about 0.19 V at slow.
 
       ======================  ==================================================  ==========================================
       Branch                  Stack (V)                                           Margin
@@ -267,8 +267,8 @@ Supply steps at slow (open, three attempts)
 
    The third attempt removed the body effect with the follower XMS in its own p-well tied to its source. With the present XCF the periods then swung from 452 to 611 ns, and with XCF at 8 x 8 um they stayed within 503 to 536 ns at code 28, but the gate-line loop fell to 43.7 degrees at fast and code 31, and at tt it started into a relaxation cycle (idac bursts of 14 uA every 4 us). A 34 x 34 um XCM restored 51.6 degrees at fast and a clean start-up (11.6 us at tt instead of 8.6 us). In the supply-step bench, though, the lower follower drop raised the reference pfet's V_SD at every corner, so the trim search landed seven codes lower at slow (code 21), the cold period at 1.3 V rose to 562 ns, and the row gave 16.0% at slow, 14.5% at tt and 12.5% at fast. It was not taken. A fix now needs a converter whose reference drop does not move with vdd at the same temperature drift, for example a cascoded reference with its own level shift, which is a redesign of the converter and of the landing codes. supply_step_period stays in signoff/pending with its best figure.
 
-Frequency still settling at clk_ok (open)
-   The long runs of make settle (doc/settling.rst) find the frequency at clk_ok within 0.87% of its value 50 us later at nine of the ten corners and crossings, but 1.38% high at ff, 85 C, 1.9 V with the resistors and capacitors high, where the trim search lands on code 21. The drift is slower than the QFG gates' time constant of 1 to 2 us, and its cause has not been traced. settling_runs stays in signoff/pending.
+Frequency still settling at clk_ok
+   At ff, 85 C, 1.9 V with the resistors and capacitors high, the frequency at clk_ok lay 1.38% above its value 50 us later, against 1%. It was not a slow drift. The frequency settled within about 6 us of clk_ok, and from clk_ok on only the ten QFG gates moved (1 to 2 mV each), while vneg, the gate lines, idac, vring and the V-to-I gate line stayed within 0.6 mV. hold falls about 5 us before clk_ok, while idac is still 15 mV high and vbp 27 mV low from the V-to-I start-up, and the released gates follow those lines only through their pseudo-resistors, whose time constant is longest at this condition (1.8 to 2.3 us). The gate-line sinks now carry 5 I_r (XSN and XSP 10 um wide), which brings qfg_tau to 0.87 to 1.55 us and the drift to 0.76% at this condition and 0.27% at tt. The extra unit is drawn from idac, so the trim search lands one code higher at slow and at this condition.
 
 Slow restart after a short pd pulse (open)
    A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.
