@@ -10,7 +10,7 @@ Xheader vseq pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 
 * The ramp charges through a long pfet, so reset and isolation stay on for
 * 300 to 700 ns after pd falls while vseq settles.
 Xramp_up ramp pd vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few hundred nA into the ramp cap
-Xramp_clear ramp pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the cap within pd
+Xramp_clear ramp pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rst_n falls 8 ns into a pd pulse at slow, else clk_ok can follow a 20 ns pulse back up
 Xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF sets the delay with the pull-up
 Xreset_inv ramp vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
 Xrelease_inv reset vss vss vdd vdd rst_n sky130_fd_sc_hd__inv_1

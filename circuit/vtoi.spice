@@ -49,14 +49,22 @@ XMSK gate_line bias_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.
 XCM ref_drain gate_line sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * start-up
-* kick is high from pd release until ref_drain rises, that is until the reference conducts.
+* kick is high from pd release until ref_drain and biased have both risen, that is until the
+* reference conducts and the bias mirror carries current. A short pd pulse empties fgate but
+* leaves the gate line low, so ref_drain rises at once and would end the kick before it lifts fgate.
 XKP1 kick_mid pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKP2 kick ref_drain kick_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ not lvt, so it stays off with 0.3 V on it at fast
+XKP3 kick biased kick_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKN1 kick pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKN2 kick ref_drain vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKN2 kick ref_drain kick_low vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKN3 kick_low biased vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, so XKN2 alone still sets when the kick ends
 XSU gate_line kick vss vss sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 5 uA or more at slow
 XSB tail1 kick vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSF vddon kick fgate vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias sense
+* biased has no load but the kick gates, so the copy lifts it to vddon and then carries no current.
+XKS biased bias_p vddon vddon sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, to keep its gate off bias_p
 
 * power-down clamps
 XGPU gate_line pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,6 +73,7 @@ XCLN bias_n pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12
 XCLD ref_drain pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLS vset pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ else XCF lifts vset with the supply ramp
 XCLP bias_p pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLB biased pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 Cw1 vset vss 5f
@@ -73,4 +82,5 @@ Cw3 bias_n vss 3f
 Cw4 bias_p vss 2f
 Cw5 kick vss 2f
 Cw6 ota_mirror vss 2f
+Cw7 biased vss 1f
 .ends vtoi
