@@ -59,7 +59,7 @@ settle: deps cosim extract
 	$(PYTHON) -m ringclock.settle --table doc/settling.rst
 
 # Block benches at the crossings of the ranges, outside CI
-crossings: deps
+crossings: deps cosim extract
 	signoff sim bench/crossings.toml vtoi_loop vtoi_start rail_loop qfg_tau --out build/crossings -j 1 | tee build/crossings.log
 	$(PYTHON) -m ringclock.crossings build/crossings/spec/values.csv doc/crossings.rst
 

@@ -60,7 +60,7 @@ While pd is high every branch is open, the ring rail is discharged, the QFG gate
 
 When pd falls, the V-to-I converter and the rail regulator start, and the sequencer's reset is held for a few hundred nanoseconds while its rail settles. The sequencer then counts rising edges of the ring clock. At the 4th edge it releases the QFG presets, and at the 16th it raises clk_ok and enables the clock gate. The gate passes the enable only while the ring clock is low, so the first pulse on clk_out is a whole high phase.
 
-Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight from pd, ahead of the shortened clk_out edge, and stays low until the sequencer has counted 16 cycles after the next release, so logic that trusts only clk_ok never sees the short pulse as a clock. Hold pd high for at least 1 us. A 40 ns pulse resets the sequencer, but at the slow corner and -20 C the ring then took about 20 us to restart. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
+Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight from pd, ahead of the shortened clk_out edge, and stays low until the sequencer has counted 16 cycles after the next release, so logic that trusts only clk_ok never sees the short pulse as a clock. A pd pulse of any width from 20 ns up restarts the macro as from a full power-down, and clk_ok rises again about 11 us after pd falls at the slow corner. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
 
 Trim procedure
 --------------

@@ -160,7 +160,7 @@ pfet-side replica gate stuck at the rail
    With an nfet_01v8 replica (source at the pfet bias line, with body effect) the replica gate pinned at 0.975 V, just under vring. An nfet_01v8_lvt replica of 1/0.5 um fixed it.
 
 Sequencer reset released too early
-   The first reset ramp (L = 6 pfet into 50 fF) released the sequencer's reset 40 ns after pd fell at typical. A pfet of L = 20 into 200 fF holds it 0.27 us at fast, 0.50 us at typical and 1.55 us at slow.
+   The first reset ramp (L = 6 pfet into 50 fF) released the sequencer's reset 40 ns after pd fell at typical. A pfet of L = 20 into 200 fF holds it 0.27 us at fast, 0.50 us at typical and 1.55 us at slow, on the block alone. In the whole circuit at ss, -20 C, 1.3 V with the resistors high, rst_n rises 1.74 us after pd falls.
 
 Sequencer model missed its reset
    The d_cosim model of the sequencer never saw a reset while rst_n sat low from time zero, because its flip-flops only react to an edge, and hold stayed low through the whole run. The cosimulation wrapper now takes a 3 ns power-up pulse that gives the model its reset edge, and hold leaves the model as its complement, because a bridge shows an output only after it changes.
@@ -270,5 +270,6 @@ Supply steps at slow (open, three attempts)
 Frequency still settling at clk_ok
    At ff, 85 C, 1.9 V with the resistors and capacitors high, the frequency at clk_ok lay 1.38% above its value 50 us later, against 1%. It was not a slow drift. The frequency settled within about 6 us of clk_ok, and from clk_ok on only the ten QFG gates moved (1 to 2 mV each), while vneg, the gate lines, idac, vring and the V-to-I gate line stayed within 0.6 mV. hold falls about 5 us before clk_ok, while idac is still 15 mV high and vbp 27 mV low from the V-to-I start-up, and the released gates follow those lines only through their pseudo-resistors, whose time constant is longest at this condition (1.8 to 2.3 us). The gate-line sinks now carry 5 I_r (XSN and XSP 10 um wide), which brings qfg_tau to 0.87 to 1.55 us and the drift to 0.76% at this condition and 0.27% at tt. The extra unit is drawn from idac, so the trim search lands one code higher at slow and at this condition.
 
-Slow restart after a short pd pulse (open)
-   A 40 ns pd pulse in a clk_out high phase at ss, -20 C and 1.3 V reset the sequencer and pulled clk_ok low at once, but the ring made its next edge only about 20 us later, so clk_ok had not risen again 27 us after the pulse. The cause has not been traced yet. The V-to-I start-up kick fires only while the reference drain is low, which a 40 ns pulse may not reach, so the converter is the first suspect. The wakeup bench now pulses pd for 1 us, which restarts the macro as from a full power-down, and the datasheet asks for pd pulses of at least 1 us.
+Slow restart after a short pd pulse
+   A 40 ns pd pulse at ss, -20 C and 1.3 V emptied fgate, vset and the bias lines, but pulled ref_drain only to 0.24 V, and XCM dragged the gate line down to 0.05 V with it. Once pd fell the reference lifted its drain within 0.1 us, before the kick had risen, so the converter stayed in its zero-current state (fgate 0.06 V and idac 0.44 V 30 us later) and the ring made a single edge, 15.6 us after pd fell, in the 35 us that were simulated. The kick now also waits for biased, a node that pd clears and a copy of the bias mirror (XKS) lifts, so it fires after a pulse of any width and ends only once both the reference and the bias mirror carry current. The reset ramp's clear device was widened as well, because with the old one a 16 ns pulse let clk_ok rise again for about 1 ns before the isolation held it low. After pulses of 20 ns to 1 us clk_ok now rises 10.7 to 10.8 us after pd falls at slow and 9.8 to 10.4 us at typical, and the wake-up from a full power-down moved by 30 ns at most. The wakeup bench now pulses pd for 40 ns, and the project row pd_pulse_restart judges the restart.
+

@@ -118,7 +118,7 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
      - A pd edge in a clk_out high phase cut clk_out about 4 ns before clk_ok fell, so a 40 ns pd pulse left a 114 ns clk_out pulse under clk_ok.
      - minor
      - clk_ok is driven by an and2b_1 from pd and the isolated sequencer output, so it falls straight from pd.
-     - wakeup, which pulses pd in a clk_out high phase and asserts it in a low phase (row pd_ok_first)
+     - wakeup, which pulses pd for 40 ns in a clk_out high phase and asserts it in a low phase (rows pd_ok_first and pd_pulse_restart)
    * - R19
      - The untrimmed frequency had a mismatch sigma of about 5% at slow, so a die at -3 sigma reached only about 1.86 MHz at code 31.
      - serious
