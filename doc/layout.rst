@@ -55,7 +55,7 @@ XGN, XGP (load_n, load_p) 2/2 um                       1.8/2 um
 XCN (node)                2 x 2 um                     2 x 2 um
 ========================  ===========================  ===============================
 
-``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 53 nA (four DAC units, as qfg_bias sinks them), and gives 1.936 MHz at tt, 1.612 MHz at slow and 2.217 MHz at fast.
+``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 66 nA (five DAC units, as qfg_bias sinks them), and gives 1.948 MHz at tt, 1.629 MHz at slow and 2.216 MHz at fast.
 
 ========================================  ===============
 Figure (signoff, extracted layout)        Value
@@ -74,14 +74,14 @@ Gate time constants on the drawn ring
 
 bench/qfg_tau.sp now names the ten gate waveforms once, with each probe written out as in the schematic (v(xdut.x1.gn)), and fits them in its loops by those names. signoff maps a probe onto the extracted net (x1_gn) only where the probe is written out in the deck, so the loops that built ``v(xdut.$gate)`` at run time found no vector on the extracted ring. The layout needs no extra labels.
 
-You run the bench on the extracted ring with ``signoff sim signoff/ringclock.toml qfg_tau --corner tt`` (add ``--samples 10`` at slow and fast). Each row holds ten mismatch samples. The figures below come from that bench on the present ring (`signoff sim` of qfg_tau at every corner, extracted ring).
+You run the bench on the extracted ring with ``signoff sim signoff/ringclock.toml qfg_tau --corner tt`` (add ``--samples 10`` at slow and fast). Each row holds ten mismatch samples. The figures below come from that bench in the CI run on commit 7a7035b (extracted ring, ten samples at every corner).
 
 ========  =================  ============  ===============  ===========  ===========
 Corner    tau (us)           f (MHz)       duty (%)         ripple (mV)  offset (mV)
 ========  =================  ============  ===============  ===========  ===========
-tt        1.01 to 1.90       1.83 to 1.90  49.3 to 51.2     2.5 to 3.0   up to 4.4
-slow      1.11 to 1.82       1.41 to 1.47  49.5 to 51.3     3.7 to 10.4  up to 6.5
-fast      1.06 to 1.78       2.33 to 2.40  48.2 to 51.0     2.7 to 3.2   up to 3.9
+tt        0.90 to 1.55       1.89 to 1.96  49.4 to 51.2     2.9 to 3.5   up to 4.2
+slow      0.91 to 1.54       1.45 to 1.50  49.5 to 51.4     4.6 to 10.0  up to 5.5
+fast      0.87 to 1.49       2.42 to 2.49  48.4 to 50.1     3.3 to 3.7   up to 3.8
 ========  =================  ============  ===============  ===========  ===========
 
 Both rows are met (tau_min_us at least 0.5, tau_max_us at most 5).
@@ -101,4 +101,4 @@ tests/faults/pair_on_wrong_line.patch puts the gates of stage 3's nfet-side pair
 Slow corner and mismatch on the drawn ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the first drawn ring the extracted wiring cost far more at slow than at tt (1.522 MHz against 1.715 MHz for the schematic with its wire loads in qfg_tau), mostly through the couplings of the ring nodes and the gates, and two of ten slow samples ran at 1.21 and 1.37 MHz with gate offsets near 40 mV. On the present ring the ten slow samples of qfg_tau span 1.41 to 1.47 MHz with offsets up to 6.5 mV, and the whole circuit, run on the extracted core, lands every corner inside the DAC range.
+On the first drawn ring the extracted wiring cost far more at slow than at tt (1.522 MHz against 1.715 MHz for the schematic with its wire loads in qfg_tau), mostly through the couplings of the ring nodes and the gates, and two of ten slow samples ran at 1.21 and 1.37 MHz with gate offsets near 40 mV. On the present ring the ten slow samples of qfg_tau span 1.45 to 1.50 MHz with offsets up to 5.5 mV, and the whole circuit, run on the extracted core, lands every corner inside the DAC range.
