@@ -93,7 +93,7 @@ Runs too long for CI are make targets whose results are committed in doc/: `make
 
 ![Wake-up at typical](doc/wakeup_tt.png)
 
-The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C. It shows pd, clk_ok and clk_out from power-down to the running clock.
+The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, here from commit 7a7035b, with the trim DAC and the QFG ring extracted and the other blocks on their schematic. It shows pd, clk_ok and clk_out from power-down to the running clock (code 15, 1.9875 MHz, clk_ok 9.30 us after pd release, 4.466 uA running).
 
 ## Contents
 
