@@ -263,7 +263,7 @@ Landing codes against the DAC range after the temperature fix
    With the new stage sizes and XCN at 2 x 2 um, the ten trim samples at slow had an untrimmed mean of 1.568 MHz at code 14 with a sigma of 1.70%, and the frequency rose by about 1.88% of f(14) a code. A die at -3 sigma (1.488 MHz) would have needed code 32.3, so it could not be trimmed within 1.5%, while fast at +3 sigma still had 4 codes to spare. Magic's generator draws no MIM plate under 2 x 2 um, so the gate-capacitance devices XGN and XGP were narrowed from 2 to 1.8 um, which raised the ring by 3.1% at slow, 3.8% at tt and 4.6% at fast. On the whole circuit the trim search now lands on code 15 at tt, 26 at slow and 5 at fast. With the samples' sigma at -3 sigma at slow and +3 sigma at fast, the line f = a (N0 + code) puts the codes needed at about 30 and 2, inside the range at both ends. untrimmed_spread gives 1.37 to 1.56% and trim_reach at most 1.15% over the thirty samples (signoff sim of trim at every corner, extracted core).
 
 Supply steps at slow (open, three attempts)
-   Every clk_out period stays within 5.7% at tt and 3.7% at fast while vdd steps, but the slow corner (ss, -20 C, from 1.3 V) still reaches 12.7%. The first attempt was XCF in the converter (21.1% at slow before the rail was mended), and the second the divider feed-forward in the regulator, which holds the rail within 2.5%. Two runs at code 28 split what is left. With the converter replaced by an ideal gate line (vdd minus a fixed 1.0475 V) the periods span 499 to 534 ns, with an ideal rail they span 492 to 542 ns, and with both ideal they stay within 514 to 534 ns, so the converter and the rail each cost about half of the excursion. Both act through the QFG gates, which follow idac with their own 2 us time constant, so the period peaks about 1 us after each ramp. The steady period at 1.3 V and -20 C is already 520 ns, because the follower's body effect moves the reference pfet's V_SD from 0.43 V at 1.3 V to 0.31 V at 1.9 V and gives the converter a line regulation of about 3%.
+   Every clk_out period stays within 5.5% at tt and 5.2% at fast while vdd steps, but the slow corner (ss, -20 C, from 1.3 V) still reaches 12.2% (12.7% before the 5 I_r sinks), in the CI run of 7a7035b. The first attempt was XCF in the converter (21.1% at slow before the rail was mended), and the second the divider feed-forward in the regulator, which holds the rail within 2.5%. Two runs at code 28 split what is left. With the converter replaced by an ideal gate line (vdd minus a fixed 1.0475 V) the periods span 499 to 534 ns, with an ideal rail they span 492 to 542 ns, and with both ideal they stay within 514 to 534 ns, so the converter and the rail each cost about half of the excursion. Both act through the QFG gates, which follow idac with their own 2 us time constant, so the period peaks about 1 us after each ramp. The steady period at 1.3 V and -20 C is already 520 ns, because the follower's body effect moves the reference pfet's V_SD from 0.43 V at 1.3 V to 0.31 V at 1.9 V and gives the converter a line regulation of about 3%.
 
    The third attempt removed the body effect with the follower XMS in its own p-well tied to its source. With the present XCF the periods then swung from 452 to 611 ns, and with XCF at 8 x 8 um they stayed within 503 to 536 ns at code 28, but the gate-line loop fell to 43.7 degrees at fast and code 31, and at tt it started into a relaxation cycle (idac bursts of 14 uA every 4 us). A 34 x 34 um XCM restored 51.6 degrees at fast and a clean start-up (11.6 us at tt instead of 8.6 us). In the supply-step bench, though, the lower follower drop raised the reference pfet's V_SD at every corner, so the trim search landed seven codes lower at slow (code 21), the cold period at 1.3 V rose to 562 ns, and the row gave 16.0% at slow, 14.5% at tt and 12.5% at fast. It was not taken. A fix now needs a converter whose reference drop does not move with vdd at the same temperature drift, for example a cascoded reference with its own level shift, which is a redesign of the converter and of the landing codes. supply_step_period stays in signoff/pending with its best figure.
 

@@ -107,7 +107,7 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
    * - R16
      - At tt and code 13 a vdd step of 0.3 V in 1 us moved vring by -12% and +19%, and clk_out periods reached 11% off while clk_ok was high.
      - serious
-     - A capacitor from vdd to the V-to-I set point (XCF, clamped in power-down) cuts the gate line's lag to about a quarter. In the rail regulator a capacitor from the divider tap to vdd drives the OTA's offset from the ramp itself, and one across the upper divider adds phase lead, which paid for a 2 R_u tail. The rail then stays within 2.5% through the steps at every corner, and the periods within 5.7% at tt and 3.7% at fast. At slow the V-to-I current still moves by a few percent in each step, and the periods reach 12.7%. A third attempt, a gate-line follower with its body tied to its source, moved the landing codes and the cold period and was not taken, so the row stays open at slow after three recorded attempts.
+     - A capacitor from vdd to the V-to-I set point (XCF, clamped in power-down) cuts the gate line's lag to about a quarter. In the rail regulator a capacitor from the divider tap to vdd drives the OTA's offset from the ramp itself, and one across the upper divider adds phase lead, which paid for a 2 R_u tail. The rail then stays within 2.5% through the steps at every corner, and the periods within 5.5% at tt and 5.2% at fast. At slow the V-to-I current still moves by a few percent in each step, and the periods reach 12.2%. A third attempt, a gate-line follower with its body tied to its source, moved the landing codes and the cold period and was not taken, so the row stays open at slow after three recorded attempts.
      - supply_step at tt, slow and fast (rows supply_step_period, supply_step_runt and supply_step_ok); supply_step_period stands in signoff/pending for the slow corner
    * - R17
      - At fs, 27 C the pfet-side gate means drifted with a time constant of about 12 us, so the period moved from 441 ns at clk_ok to about 500 ns 50 us later, and the trim search picked a code that settled 10.7% off.
