@@ -65,12 +65,11 @@ Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight 
 Trim procedure
 --------------
 
-The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag. The frequency is close to proportional to N0 + code with N0 = 34, so two measurements fix the code.
+The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag. The frequency is close to proportional to 38 + code (the DAC's base of 34 units plus about four units of the ring's own offset), so one measurement predicts the code and one or two more confirm it.
 
-1. Set the code to 14, release pd, wait for clk_ok, and measure the clk_out frequency f14 over at least 2 us, starting a few hundred nanoseconds after clk_ok.
-2. Set the code to 30 and measure f30 in the same way.
-3. Fit the line f = a (b + code) through both points and take the code c nearest to 2.00 MHz on it, limited to 0 to 31. Measure at c unless c is 14 or 30.
-4. Where the frequency at c misses 2.00 MHz by more than half a step of the line, (f30 - f14) / 32, also measure the neighbour on the side of 2.00 MHz.
-5. Keep the measured code whose frequency is nearest 2.00 MHz.
+1. Set the code to 14, release pd, wait for clk_ok, and measure the clk_out frequency f14 over 3 us, starting 0.3 us after clk_ok.
+2. Take the code c nearest 2.00 MHz on the line f = f14 (38 + code) / 52, limited to 0 to 31, and measure at c unless c is 14.
+3. Take the step of the line through the two measured codes farthest apart (f14 / 52 while only code 14 is measured). Where the frequency at c misses 2.00 MHz by more than half a step, move c to the code that this line puts at 2.00 MHz, at least one code towards 2.00 MHz, and measure there. Stop once a code misses by at most half a step, once the next code has already been measured, or at the end of the range.
+4. Keep the measured code whose frequency is nearest 2.00 MHz.
 
-The search takes two to four measurements, and the benches use exactly this search. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
+The search usually takes two measurements and at most six, and the benches use exactly this search. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.

@@ -257,7 +257,7 @@ Gate time constant fit misread a partly coupled step (qfg_tau)
    With the larger rail capacitors, one slow sample gave tau_max_us = 100 although every gate recovered. Part of the line step reaches a gate at once through the gate capacitance of its pseudo-resistor pair, so at slow sample 10 two pfet-side gates had only 2.9 mV left to recover of a 10 mV step, and the bench's rule (a recovery under 30% of the step means 5 us or more) gave them 100 us. Their three window means fell as an exponential of 1.33 us. The bench now fits any gate whose mean shrinks from window to window, gives 100 us only to a gate that does not recover within the windows, and gives 0 to one that has settled within 5% of the step by the first window. All ten slow samples then lie at 1.11 to 1.82 us. The planted pair on the wrong gate line is still caught, now for the reason it should be: at fast the pair barely conducts and 8 of 10 samples give 100 us (qfg_tau_max), and at slow it conducts hard and every sample gives 0 (qfg_tau_min).
 
 Whole-circuit transients too slow for the CI budget
-   CI took 2664 s and 329 core-minutes, against 30 minutes and the 180 core-minutes that a 2-core machine needs to finish in 120 minutes. Two causes were found. Every whole-circuit bench ran its own trim search at 27 C and 1.6 V, three or four transients of 16 us each, at every supply and temperature point, although the search depends only on the corner, so 34 searches ran where 3 give the same result. And Magic writes the trim DAC's 101 unit fingers and its dummies as 211 devices, which made every transient about 50% slower than with the DAC's schematic (72.6 s against 48.3 s of CPU for one 16 us transient). The benches now keep each transient's waveform in build/runcache under a hash of the deck and of every file that it reads (the kit's model files by path), so a transient that another bench has already run is copied instead, and each run's log says so. The trim DAC is simulated from its extraction with the parallel fingers merged into one instance each with m and mult set to their count (layout/merge_fingers.py, run by make extract). Every capacitor stays, shorted dummies go, and the kit's mismatch scales with mult. One 16 us transient then takes 44.5 s, and the frequency at code 30 agrees within 0.03% with the unmerged extraction (2.36507 against 2.36452 MHz at tt).
+   CI took 2664 s and 329 core-minutes, against 30 minutes and the 180 core-minutes that a 2-core machine needs to finish in 120 minutes. Two causes were found. Every whole-circuit bench ran its own trim search at 27 C and 1.6 V, three or four transients of 16 us each, at every supply and temperature point, although the search depends only on the corner, so 34 searches ran where 3 give the same result. And Magic writes the trim DAC's 101 unit fingers and its dummies as 211 devices, which made every transient about 50% slower than with the DAC's schematic (72.6 s against 48.3 s of CPU for one 16 us transient). For a time the benches kept each transient's waveform under a hash of its deck and copied it where another bench ran the same deck. That cache is gone (see below), because a row must stand on its own bench's runs. The trim DAC is simulated from its extraction with the parallel fingers merged into one instance each with m and mult set to their count (layout/merge_fingers.py, run by make extract). Every capacitor stays, shorted dummies go, and the kit's mismatch scales with mult. One 16 us transient then takes 44.5 s, and the frequency at code 30 agrees within 0.03% with the unmerged extraction (2.36507 against 2.36452 MHz at tt).
 
 Landing codes against the DAC range after the temperature fix
    With the new stage sizes and XCN at 2 x 2 um, the ten trim samples at slow had an untrimmed mean of 1.568 MHz at code 14 with a sigma of 1.70%, and the frequency rose by about 1.88% of f(14) a code. A die at -3 sigma (1.488 MHz) would have needed code 32.3, so it could not be trimmed within 1.5%, while fast at +3 sigma still had 4 codes to spare. Magic's generator draws no MIM plate under 2 x 2 um, so the gate-capacitance devices XGN and XGP were narrowed from 2 to 1.8 um, which raised the ring by 3.1% at slow, 3.8% at tt and 4.6% at fast. On the whole circuit the trim search now lands on code 15 at tt, 26 at slow and 5 at fast. With the samples' sigma at -3 sigma at slow and +3 sigma at fast, the line f = a (N0 + code) puts the codes needed at about 30 and 2, inside the range at both ends. untrimmed_spread gives 1.37 to 1.56% and trim_reach at most 1.15% over the thirty samples (signoff sim of trim at every corner, extracted core).
@@ -272,4 +272,25 @@ Frequency still settling at clk_ok
 
 Slow restart after a short pd pulse
    A 40 ns pd pulse at ss, -20 C and 1.3 V emptied fgate, vset and the bias lines, but pulled ref_drain only to 0.24 V, and XCM dragged the gate line down to 0.05 V with it. Once pd fell the reference lifted its drain within 0.1 us, before the kick had risen, so the converter stayed in its zero-current state (fgate 0.06 V and idac 0.44 V 30 us later) and the ring made a single edge, 15.6 us after pd fell, in the 35 us that were simulated. The kick now also waits for biased, a node that pd clears and a copy of the bias mirror (XKS) lifts, so it fires after a pulse of any width and ends only once both the reference and the bias mirror carry current. The reset ramp's clear device was widened as well, because with the old one a 16 ns pulse let clk_ok rise again for about 1 ns before the isolation held it low. After pulses of 20 ns to 1 us clk_ok now rises 10.7 to 10.8 us after pd falls at slow and 9.8 to 10.4 us at typical, and the wake-up from a full power-down moved by 30 ns at most. The wakeup bench now pulses pd for 40 ns, and the project row pd_pulse_restart judges the restart.
+
+Benches without shared runs
+   In the CI run of 8a56f28, 128 of the 340 whole-circuit transients were copies from the run cache, most of them trim searches (design review, R25). Each bench now runs all of its own transients, and three levers were measured on the trim search at tt (sample 0, 27 C, 1.6 V, CPU seconds of one ngspice process on this machine).
+
+   ====================================  ==================  ==================  =====
+   Lever                                 Before              After               Kept
+   ====================================  ==================  ==================  =====
+   End each run 3.3 us after clk_ok      31.6 s (16 us)      24.0 s (13.7 us)    yes
+   Predict the landing from code 14      3 transients        2 transients        yes
+   One ngspice process for a search      10.4 s (two runs)   9.8 s               no
+   ====================================  ==================  ==================  =====
+
+   Together the two kept levers took `signoff sim` of the trim bench at tt from 109 s to 62 s.
+
+   Ending at a window after clk_ok lets each run follow its corner's own wake-up. The fixed 16 us run left a window of 6.4 us at tt but only 2.5 us at slow, and the trim window is now 3 us at every corner (0.3 us after clk_ok, as before). At tt code 14 gave 1.95184 MHz against 1.95094 MHz (+0.05%) and the search landed on code 15 as before. At slow the run ends at 15.7 us, so it costs the same as before with a longer window. The freq, function, current and duty runs end 6.3 us after clk_ok in the same way, which still leaves twelve periods: freq at slow, -20 C, 1.3 V gave 6.1842% against 6.1806% with the 20 us run, at code 27 (94.6 s of CPU, ending at 19.5 us). The stop is ngspice's own (stop when, then resume), and the waveform up to the stop is the same point for point as that of the full run.
+
+   The old search measured codes 14 and 30 before it measured the landing code, so it took at least three transients, and its neighbour rule added a fourth only where the landing missed by more than half a step, which none of the three corners' nominal searches did. The new search predicts the landing from code 14 on f = a (38 + code), where 38 is the line through codes 14 and 30 at tt, and keeps the neighbour rule with the step of the measured line. It lands on code 15 at tt, 27 at slow and 5 at fast in two transients each, the codes that the old search found.
+
+   A search in one ngspice process (alterparam and reset) saves the netlist parse (0.76 s) but not the operating point, which the new code needs anyway, so two 4 us runs took 9.8 s against 5.2 s each in separate processes. That is about 2% of a trim transient, and the search decides each code from the last measurement, so it would need a driver that talks to ngspice while it runs. It was not taken.
+
+   Each bench now saves only the nodes that it measures (function no longer saves the supply current, duty neither). The effect on CPU time is within the run-to-run spread, and the waveform files are smaller. Every transient prints its CPU seconds and the time it reached, in the bench's log and in the run's own log.
 

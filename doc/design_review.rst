@@ -124,5 +124,10 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
      - serious
      - The ring's bias diodes and copies are stacks of L = 2 segments of about 200 um^2 each and the starve devices have about 3% current sigma each. The node load is set so that the trim search lands on code 15 at tt, 26 at slow and 5 at fast, and the line f = a (N0 + code) puts a slow die at -3 sigma near code 30 and a fast die at +3 sigma near code 2.
      - trim on ten samples at every corner (trim_reach), and the project row untrimmed_spread (sigma over mean at most 0.02)
+   * - R25
+     - Every whole-circuit bench copied the waveforms of transients that another bench had run, 128 of 340 transients in the CI run of 8a56f28, so a row could stand on another bench's run or on a stale result of a changed circuit.
+     - serious
+     - The run cache is removed, and no bench reads a result of another bench or of an earlier run. Each runs its own trim search and its own runs, made cheaper instead: every run that measures the steady clock ends a fixed window after clk_ok rises, and the trim search predicts its landing code from code 14 alone, which takes two transients where the old search took three.
+     - the CI log, in which every whole-circuit bench prints its own trim transients with their CPU seconds
 
 The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.

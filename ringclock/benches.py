@@ -4,19 +4,21 @@ import os
 import sys
 
 from . import measure, trim
-from .simulate import PROBES, T_RELEASE, Setup, SimulationError
+from .simulate import T_RELEASE, Setup, SimulationError
 from .waveform import WaveformError
 
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
-TRIM_STOP = 16e-6
-POINT_STOP = 20e-6
-RUN_STOP = 19e-6
-EVENTS_STOP = 40e-6
-PD_MARGIN = 5e-9
 UNTRIMMED_CODE = 14
 SETTLE = 0.3e-6
+PD_MARGIN = 5e-9
 FREQUENCY_PROBES = ("clk_out", "clk_ok")
+
+# Runs end a window after clk_ok rises; the stop time only bounds a run whose clk_ok never rises
+BOUND_STOP = 30e-6
+TRIM_WINDOW = 3e-6
+RUN_WINDOW = 6e-6
+EVENTS_STOP = 40e-6
 
 # Supply profile of the step bench: 0.3 V steps in 1 us, each held 3 us, from clk_ok on
 STEP_START = 16e-6
@@ -58,13 +60,13 @@ def trimmed(setup):
     """
 
     def at(code):
-        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, TRIM_STOP, probes=("xdut.clk_raw", "clk_ok"),
-                         currents=(), gate=False)
+        wave = setup.run(f"trim_code{code}", TRIM_VDD, TRIM_TEMP, code, BOUND_STOP, probes=("xdut.clk_raw", "clk_ok"),
+                         currents=(), gate=False, after_ok=SETTLE + TRIM_WINDOW)
         found = steady_frequency(wave, TRIM_VDD, clock="xdut.clk_raw")
         say(f"trim search at {setup.corner}: code {code} gives {found / 1e6:.5f} MHz")
         return found
 
-    result = trim.search(at, first=(UNTRIMMED_CODE, 30))
+    result = trim.search(at, first=UNTRIMMED_CODE)
     say(f"trim search at {setup.corner}: landed on code {result.code} after {result.transients} transients")
     return result
 
@@ -79,21 +81,21 @@ def bench_trim(setup):
 def bench_freq(setup):
     code = trimmed(setup).code
     vdd, temp = point()
-    wave = setup.run("point", vdd, temp, code, POINT_STOP, probes=FREQUENCY_PROBES, currents=())
+    wave = setup.run("point", vdd, temp, code, BOUND_STOP, probes=FREQUENCY_PROBES, currents=(), after_ok=SETTLE + RUN_WINDOW)
     found = steady_frequency(wave, vdd)
     figure("freq_error_pct", measure.error_pct(found))
     figure("f_mhz", found / 1e6)
     figure("trim_code", code)
 
 
-def wake_run(setup, stop=RUN_STOP, **options):
+def wake_run(setup, stop=BOUND_STOP, after_ok=SETTLE + RUN_WINDOW, **options):
     code = trimmed(setup).code
     vdd, temp = point()
-    return setup.run("wake", vdd, temp, code, stop, **options), vdd, code
+    return setup.run("wake", vdd, temp, code, stop, after_ok=after_ok, **options), vdd, code
 
 
 def bench_function(setup):
-    wave, vdd, code = wake_run(setup)
+    wave, vdd, code = wake_run(setup, probes=("clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n"), currents=())
     half = vdd / 2
     figure("f_out_mhz", steady_frequency(wave, vdd) / 1e6)
     figure("counted_cycles", measure.counted_cycles(wave.time, wave["xdut.clk_raw"], wave["xdut.rst_n"], wave["clk_ok"], half))
@@ -116,7 +118,8 @@ def pd_response(wave, half, asserted):
 
 
 def bench_wakeup(setup):
-    wave, vdd, code = wake_run(setup, stop=EVENTS_STOP, pd_events=1, probes=PROBES + ("xdut.osc",))
+    wave, vdd, code = wake_run(setup, stop=EVENTS_STOP, after_ok=None, pd_events=1, probes=("pd", "clk_out", "clk_ok", "xdut.osc"),
+                               currents=())
     half = vdd / 2
     release = measure.release_time(wave.time, wave["pd"], half)
     wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
@@ -165,14 +168,14 @@ def whole_periods(wave, vdd):
 
 
 def bench_current(setup):
-    wave, vdd, code = wake_run(setup)
+    wave, vdd, code = wake_run(setup, probes=FREQUENCY_PROBES)
     start, stop = whole_periods(wave, vdd)
     figure("i_run_ua", -measure.average(wave.time, wave["i(vdd)"], start, stop) * 1e6)
     figure("trim_code", code)
 
 
 def bench_duty(setup):
-    wave, vdd, code = wake_run(setup)
+    wave, vdd, code = wake_run(setup, probes=FREQUENCY_PROBES, currents=())
     start, stop = whole_periods(wave, vdd)
     figure("duty_pct", measure.duty_cycle(wave.time, wave["clk_out"], vdd / 2, start, stop))
     figure("trim_code", code)

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import measure
-from .benches import RUN_STOP, TRIM_TEMP, TRIM_VDD, steady_frequency, trimmed, whole_periods
+from .benches import BOUND_STOP, RUN_WINDOW, SETTLE, TRIM_TEMP, TRIM_VDD, steady_frequency, trimmed, whole_periods
 from .simulate import ROOT, Setup
 
 
@@ -42,7 +42,7 @@ def main(argv=None):
 
     # Wake up at the trimmed code
     clock = time.time()
-    wave = setup.run("wake", TRIM_VDD, TRIM_TEMP, code, RUN_STOP)
+    wave = setup.run("wake", TRIM_VDD, TRIM_TEMP, code, BOUND_STOP, after_ok=SETTLE + RUN_WINDOW)
     seconds = time.time() - clock
     half = TRIM_VDD / 2
     wake = measure.wake_time(wave.time, wave["pd"], wave["clk_ok"], half)
@@ -54,7 +54,7 @@ def main(argv=None):
     print(f"clk_out          {frequency / 1e6:.4f} MHz ({measure.error_pct(frequency):.2f}% from 2.00 MHz)")
     print(f"wake-up          {wake * 1e6:.2f} us from pd release to clk_ok")
     print(f"supply current   {current * 1e6:.3f} uA running")
-    print(f"whole-circuit transient of {RUN_STOP * 1e6:g} us took {seconds:.1f} s; all runs {time.time() - began:.0f} s")
+    print(f"whole-circuit transient of {wave.time[-1] * 1e6:.1f} us took {seconds:.1f} s; all runs {time.time() - began:.0f} s")
 
     path = Path(args.plot) if args.plot else setup.folder / "wakeup_tt.png"
     plot(wave, TRIM_VDD, path, f"wake-up at tt, {TRIM_VDD} V, {TRIM_TEMP:g} C, code {code} (extracted core, make)")

@@ -1,10 +1,8 @@
 """Whole-circuit transients of the ringclock macro in ngspice."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
+import resource
 import subprocess
 from pathlib import Path
 
@@ -19,10 +17,7 @@ BENCH_CELLS = ("sky130_fd_sc_hd__buf_1",)
 DRAWN = ("trim_dac", "qfg_ring")
 EXTRACTED = ROOT / "build" / "extracted"
 MERGED = ROOT / "build" / "merged"
-RUN_CACHE = ROOT / "build" / "runcache"
 COSIM = ROOT / "build" / "cosim" / "seq_cosim.so"
-COMMENT = re.compile(r"(?m)^\*.*\n?")
-INCLUDE = re.compile(r'(?im)^\s*\.(?:include|lib)\s+"?([^"\s]+)"?')
 
 
 class SimulationError(RuntimeError):
@@ -33,25 +28,6 @@ def trim_bits(code):
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)}
-
-
-def fingerprint(text, folder, digest, seen=None, aliases=None):
-    """Adds a deck's text, and the text of every file that it includes outside the kit, to a hash.
-
-    Comment lines, such as a header's first line that names its point or a netlist's that names its bench, are left
-    out. The kit's model files are fixed on this machine, so they count by their paths alone. aliases maps an
-    include name as hashed to the file that it stands for.
-    """
-    seen = set() if seen is None else seen
-    digest.update(COMMENT.sub("", text).encode())
-    for name in INCLUDE.findall(text):
-        path = (Path(folder) / (aliases or {}).get(name, name)).resolve()
-        if path in seen or path.is_relative_to(KIT.resolve()):
-            continue
-        seen.add(path)
-        if not path.is_file():
-            raise SimulationError(f"the deck includes {path}, which is missing")
-        fingerprint(path.read_text(errors="replace"), path.parent, digest, seen)
 
 
 class Setup:
@@ -138,8 +114,11 @@ class Setup:
         return "\n".join(text) + "\n"
 
     def run(self, label, vdd, temp, code, stop, pd_after=0, pd_events=0, steps=None, probes=PROBES, currents=("vdd",),
-            step="10n", gate=True):
+            step="10n", gate=True, after_ok=None):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
+
+        With after_ok set, the run ends that long after clk_ok first rises, and stop only bounds a run whose
+        clk_ok never rises.
 
         Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. Where clk_out is judged
         (gate true), the charge tolerance is well below the default 10 fC, because the clock gate's latch otherwise
@@ -175,62 +154,53 @@ class Setup:
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            f"tran {step} {stop:.6g}",
+            *self.transient(step, stop, vdd, after_ok),
             f"wrdata {stem}.dat " + " ".join(vectors),
             ".endc",
             ".end",
         ]
         (self.folder / f"{stem}.sp").write_text("\n".join(deck) + "\n")
-        return self.simulate(stem, deck)
+        seconds = self.ngspice(stem)
+        wave = read_wrdata(self.folder / f"{stem}.dat")
+        summary = f"{stem}: ngspice took {seconds:.1f} s of CPU and ended at {wave.time[-1] * 1e6:.3f} us"
+        print(summary, flush=True)
+        with open(self.folder / f"{stem}.log", "a") as output:
+            output.write(f"* {summary}\n")
+        return wave
 
-    def key(self, stem, deck):
-        """A hash of everything that the transient depends on: the deck, the files it includes, the cosimulated
-        sequencer, ngspice's start-up file and ngspice itself."""
-        digest = hashlib.sha256()
-        neutral = "\n".join(deck).replace(stem, "RUN").replace(str(self.netlist), "NETLIST")
-        fingerprint(neutral, self.folder, digest, aliases={"RUN.header.spice": f"{stem}.header.spice",
-                                                           "NETLIST": str(self.netlist)})
-        for path in (COSIM, self.folder / ".spiceinit", Path(shutil.which("ngspice") or "ngspice")):
-            digest.update(path.read_bytes() if path.is_file() else b"missing")
-        return digest.hexdigest()
+    @staticmethod
+    def transient(step, stop, vdd, after_ok):
+        """Control lines of the transient, which pause when clk_ok rises and end after_ok later.
 
-    def simulate(self, stem, deck):
-        """Runs the deck in ngspice, or takes the waveform of an earlier run of the very same deck.
-
-        Benches at different supplies and temperatures share their trim search, which runs at 27 C and 1.6 V, and
-        the function, current and duty benches share their wake-up run. ngspice gives the same waveform for the same
-        deck, so each such transient runs once and the others copy its waveform from build/runcache, keyed by a
-        hash of the deck and every file it reads. The run's log says where a waveform came from.
+        ngspice reports a pause as an interrupted analysis, with a convergence message, and resume continues the
+        same solution point for point.
         """
-        log = self.folder / f"{stem}.log"
-        data = self.folder / f"{stem}.dat"
-        RUN_CACHE.mkdir(parents=True, exist_ok=True)
-        key = self.key(stem, deck)
-        cached_data, cached_log = RUN_CACHE / f"{key}.dat", RUN_CACHE / f"{key}.log"
-        with open(RUN_CACHE / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if cached_data.is_file() and cached_log.is_file():
-                shutil.copyfile(cached_data, data)
-                log.write_text(f"* waveform of an identical earlier run (run cache {key[:16]}), whose log follows\n"
-                               + cached_log.read_text(errors="replace"))
-                print(f"{stem}: waveform of an identical earlier run (run cache {key[:16]})", flush=True)
-                return read_wrdata(data)
-            self.ngspice(stem, log)
-            waveform = read_wrdata(data)
-            for source, target in ((data, cached_data), (log, cached_log)):
-                partial = target.with_suffix(".part")
-                shutil.copyfile(source, partial)
-                partial.rename(target)
-            return waveform
+        if after_ok is None:
+            return [f"tran {step} {stop:.6g}"]
+        return [f"stop when v(clk_ok) > {vdd / 2:.6g}",
+                f"tran {step} {stop:.6g}",
+                "let t_paused = time[length(time) - 1]",
+                f"if t_paused < {stop * 0.999:.6g}",
+                f"  let t_end = t_paused + {after_ok:.6g}",
+                "  delete all",
+                "  stop when time > $&t_end",
+                "  resume",
+                "end"]
 
-    def ngspice(self, stem, log):
+    def ngspice(self, stem):
+        """Runs one deck; returns the CPU seconds that it took."""
+        log = self.folder / f"{stem}.log"
         environment = dict(os.environ)
         environment.setdefault("SPICE_USERINIT_DIR", str(self.folder))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT,
                                   env=environment, timeout=1800)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         text = log.read_text(errors="replace")
         problems = [line.strip() for line in text.splitlines()
                     if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(Timestep too small|simulation\(s\) aborted)", line)]
         if done.returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {log}: {problems[0] if problems else f'exit code {done.returncode}'}")
+        return seconds
