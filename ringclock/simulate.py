@@ -126,6 +126,8 @@ class Setup:
         tolerance lets the step control see. A run that reads only clk_raw keeps the default and takes about half
         the time.
         """
+        if not COSIM.is_file():
+            raise SimulationError(f"{COSIM} is missing; run make cosim first")
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
         (self.folder / f"{stem}.header.spice").write_text(self.header_at(vdd, temp))
