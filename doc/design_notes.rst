@@ -286,11 +286,13 @@ Benches without shared runs
 
    Together the two kept levers took `signoff sim` of the trim bench at tt from 109 s to 62 s.
 
-   Ending at a window after clk_ok lets each run follow its corner's own wake-up. The fixed 16 us run left a window of 6.4 us at tt but only 2.5 us at slow, and the trim window is now 3 us at every corner (0.3 us after clk_ok, as before). At tt code 14 gave 1.95184 MHz against 1.95094 MHz (+0.05%) and the search landed on code 15 as before. At slow the run ends at 15.7 us, so it costs the same as before with a longer window. The freq, function, current and duty runs end 6.3 us after clk_ok in the same way, which still leaves twelve periods: freq at slow, -20 C, 1.3 V gave 6.1842% against 6.1806% with the 20 us run, at code 27 (94.6 s of CPU, ending at 19.5 us). The stop is ngspice's own (stop when, then resume), and the waveform up to the stop is the same point for point as that of the full run.
+   Ending at a window after clk_ok lets each run follow its corner's own wake-up. At code 14 the fixed 16 us run left a window of 5.3 us at tt, 6.9 us at fast and 3.3 us at slow, and the trim window is now 3 us at every corner (from 0.3 us after clk_ok, as before). At tt code 14 gave 1.95184 MHz against 1.95094 MHz (+0.05%) and the search landed on code 15 as before. At slow the run ends at 15.7 us, so it costs about the same as before. The freq, function, current and duty runs end 6.3 us after clk_ok in the same way, which still leaves twelve periods: freq at slow, -20 C, 1.3 V gave 6.1842% against 6.1806% with the 20 us run, at code 27 (94.6 s of CPU, ending at 19.5 us). The stop is ngspice's own (stop when, then resume), and the waveform up to the stop is the same point for point as that of the full run.
 
    The old search measured codes 14 and 30 before it measured the landing code, so it took at least three transients, and its neighbour rule added a fourth only where the landing missed by more than half a step, which none of the three corners' nominal searches did. The new search predicts the landing from code 14 on f = a (38 + code), where 38 is the line through codes 14 and 30 at tt, and keeps the neighbour rule with the step of the measured line. It lands on code 15 at tt, 27 at slow and 5 at fast in two transients each, the codes that the old search found.
 
    A search in one ngspice process (alterparam and reset) saves the netlist parse (0.76 s) but not the operating point, which the new code needs anyway, so two 4 us runs took 9.8 s against 5.2 s each in separate processes. That is about 2% of a trim transient, and the search decides each code from the last measurement, so it would need a driver that talks to ngspice while it runs. It was not taken.
 
    Each bench now saves only the nodes that it measures (function no longer saves the supply current, duty neither). The effect on CPU time is within the run-to-run spread, and the waveform files are smaller. Every transient prints its CPU seconds and the time it reached, in the bench's log and in the run's own log.
+
+   In the clean-clone CI run of 90480e7 the 64 searches took one transient twice (tt samples whose landing was code 14), two transients 56 times and three 6 times, 132 trim transients at a mean of 27.4 s of CPU (60.3 core-minutes). The third transient ran at three fast and three slow samples, where the prediction on 38 + code missed the landing by one code: mismatch moves each sample's offset from the tt line by about two units. The 18 frequency points took 80.3 s each, and CI took 1156 s on 8 cores and 134.6 core-minutes in all. Every figure of the results table stayed within 0.1% or one trim code of the cached run of 7a7035b, but for untrimmed_spread, whose worst sigma over mean moved from 1.190% (tt) to 1.208% (fast): code 14 is now read over the 3 us window that follows clk_ok at every corner, where the fixed 16 us run read it over 5.3 us at tt, 6.9 us at fast and 3.3 us at slow, which moved the nominal tt frequency by 0.05% (1.95094 against 1.95184 MHz). The samples of the old run were not kept, so their own shifts were not compared.
 
