@@ -47,6 +47,8 @@ signoff: deps cosim extract
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "== whole-circuit transients of each ringclock bench, from the benches' own logs"; \
+	$(PYTHON) -m ringclock.transients build/signoff/ringclock/spec || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

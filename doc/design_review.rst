@@ -128,6 +128,6 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
      - Every whole-circuit bench copied the waveforms of transients that another bench had run, 128 of 340 transients in the CI run of 8a56f28, so a row could stand on another bench's run or on a stale result of a changed circuit.
      - serious
      - The run cache is removed, and no bench reads a result of another bench or of an earlier run. Each runs its own trim search and its own runs, made cheaper instead: every run that measures the steady clock ends a fixed window after clk_ok rises, and the trim search predicts its landing code from code 14 alone, which takes two transients where the old search took three.
-     - the CI log, in which every whole-circuit bench prints its own trim transients with their CPU seconds
+     - each whole-circuit bench's own log (command.log of its signoff run), which lists its trim transients and runs with their CPU seconds, and the table of transients and CPU minutes of each bench that `make test` prints in the CI log
 
 The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.

@@ -112,7 +112,7 @@ The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, h
 
 ## Benches
 
-Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The search measures code 14, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own. Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
+Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The search measures code 14, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own, and `make test` ends with a table of the transients and CPU minutes of each bench, read from those logs (ringclock/transients.py). Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
 
 The trim search reads clk_raw, which clk_out repeats cycle for cycle once clk_ok is high, and runs at ngspice's default charge tolerance. Every run that judges clk_out runs at chgtol=1e-16, because the clock gate's latch otherwise flips in the solver (see the design notes).
 
