@@ -22,7 +22,7 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-22 on commit 90480e7, `bash .ci/run` on a clean clone with an empty HOME, which took 1156 s on 8 cores and 134.6 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-22 on commit 90480e7, `bash .ci/run` on a clean clone with an empty HOME, which took 1156 s on 8 cores and 134.6 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. A second clean-clone run on commit 6fcfbbc, which adds only the table of each bench's transients to the CI log, gave the same table in 1181 s and 136.9 core-minutes. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
