@@ -19,9 +19,9 @@ Vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)
 Vpreset preset 0 pwl(0 {vdd} 7u {vdd} 7.01u 0)
 
 Xdut vdd 0 vring idac pd preset osc vgn vgp qfg_ring
-Xbias vdd 0 vring pd osc gate_line vgn vgp qfg_bias
+Xbias vdd 0 ref vring pd osc gate_line vgn vgp qfg_bias
 Xshift vdd 0 vring osc pd clk_raw level_shifter
-Cclk clk_raw 0 8f $ dlclkp_1 CLK pin and wire
+Cclk clk_raw 0 8f $ the clock gate's input and wire
 
 .save v(osc) v(clk_raw) v(vdd) v(idac) v(xdut.vbp) v(vgn) v(vgp) v(xbias.vneg)
 + v(xdut.x1.gn) v(xdut.x2.gn) v(xdut.x3.gn) v(xdut.x4.gn) v(xdut.x5.gn)

@@ -19,7 +19,7 @@ Xvtoi vdd 0 vref pd gate_line ref_drain vtoi
 Xdac vdd 0 gate_line ref_drain pd 0 vdd vdd 0 vdd idac trim_dac
 Xrail vdd 0 vref pd hold vring rail_reg
 Xring vdd 0 vring idac pd hold osc vgn vgp qfg_ring
-Xqbias vdd 0 vring pd osc gate_line vgn vgp qfg_bias
+Xqbias vdd 0 vref vring pd osc gate_line vgn vgp qfg_bias
 Xshift vdd 0 vring osc pd clk_raw level_shifter
 
 * wire loads between blocks, as in the macro

@@ -11,7 +11,7 @@ Vref_source vref_source 0 {vref}
 Rref_source vref_source vref 100k
 
 * Power-down sequence
-* pd is released at t_release. With pd_events set, it is pulsed for 40 ns in a clk_out high
+* pd is released at t_release. With pd_events set, it is pulsed for t_pulse in a clk_out high
 * phase 1 us after clk_ok rises, and asserted for good at the start of a low phase 1 us
 * after clk_ok rises again.
 Vpd_start pd_start 0 PWL(0 {vdd} {t_release} {vdd} {t_release + 10n} {vdd * pd_after})
@@ -35,7 +35,7 @@ Apd_drive [d_pd] [pd_source] pd_drive
 .model pd_drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model ok_delay d_buffer rise_delay=1u fall_delay=1n
 .model phase_delay d_buffer rise_delay=100n fall_delay=1n
-.model pulse_delay d_buffer rise_delay=40n fall_delay=1n
+.model pulse_delay d_buffer rise_delay={t_pulse} fall_delay=1n
 .model pd_and d_and
 .model pd_or d_or
 .model pd_inv d_inverter

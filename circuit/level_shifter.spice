@@ -13,6 +13,7 @@ XLA na nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.42 nf=1 ad=0.12 as=0.12 pd=1
 XLB nb na vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDA na osc foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XDB nb oscb foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XDR nb pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the latch in pd (nb low, na high), whatever state the run left (R23); na high keeps XOP2 off, so XOP1 holds no drop
 
 * footer of the vring inverter and the latch
 XFT foot pdb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, to keep its pd leakage down
@@ -26,5 +27,7 @@ XON2 clk_raw pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.
 * wire loads
 Cwa na vss 1f
 Cwb nb vss 1f
+XCLA na vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ holds na and nb above ground when the input's gate falls
+XCLB nb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 Cwc oscb vss 1f
 .ends level_shifter

@@ -1,5 +1,5 @@
 * qfg gate-line bias
-.subckt qfg_bias vdd vss vring pd osc gate_line vgn vgp
+.subckt qfg_bias vdd vss vref vring pd osc gate_line vgn vgp
 
 * power-down inverter
 XIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -44,8 +44,15 @@ XCV vneg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * I_r feed from the V-to-I gate line
 * The cascode gate sits at vss, so the feed pfet and the cascode split the drop from
 * vdd down to the diode, which can sit 1.3 V below ground, running and in power-down.
-XRS feed_top pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRF feed gate_line feed_top vdd sky130_fd_pr__pfet_01v8 L=11 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one trim DAC unit
+* XRF's source is on vdd: the V-to-I converter holds the gate line at vdd in pd, which turns
+* it off, and a pd switch in series let its source float above vdd in pd (design review, R21).
+* When the gate line falls at pd release, XRF's gate-drain capacitance pulls feed down, and
+* the 13 nA feed cannot restore it quickly; the first cut's feed fell to -0.57 V. XFC, a
+* follower from vref, holds feed above about 0.1 V and carries nothing once feed sits at the
+* cascode's V_SG (0.8 to 0.9 V). A capacitor on feed would do it too, but the 13 nA feed then
+* takes microseconds to charge it, which holds back the sinks and the gate lines at wake-up.
+XRF feed gate_line vdd vdd sky130_fd_pr__pfet_01v8 L=11 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one trim DAC unit
+XFC vdd vref feed vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off by 0.3 V or more in use
 XRC diode vss feed feed sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sinks in the deep n-well

@@ -38,6 +38,7 @@ XIN pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd
 
 * footer shared by every vring branch
 XFT vlow pdb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, to keep its pd leakage down
+XFTC vlow pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vlow at vss in pd: the footer's channel charge took it 0.38 V below ground when the footer opened, and the pfet bias line with it
 
 * nfet bias line
 * The bias diodes and the vbp copy are 100 um^2 or more each, so that their mismatch,

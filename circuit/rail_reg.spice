@@ -18,18 +18,26 @@ XM4 pass_gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as
 * It sets how fast the pass gate follows a supply step, so it is not smaller.
 XRT1 tail tail1 vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u, 400 kOhm
 XRT2 tail1 tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=401
-XMT tail_switch pdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd switch, drop under 1 mV
+* The tail switch turns on over about 20 ns: turned on at once, the input pair's channels formed
+* from their drains and lifted pass_gate and mirror up to 0.1 V above vdd (the stress bench).
+XMT tail_switch pdb_slow vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd switch, drop under 1 mV
+XRTS pdb pdb_slow vss sky130_fd_pr__res_high_po W=0.35 L=401 $ R_u
+XCTS pdb_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * raised tail while hold is high
-* hold shorts one of the two tail units, so the OTA slews the Miller capacitor about twice as fast.
+* hold puts R_u / 2 across the lower tail unit, so the tail carries 1.5 times its current and the
+* OTA slews the Miller capacitor 1.5 times as fast. Shorting the unit (twice the current) left the
+* loop 44.3 degrees at typical and the heaviest load (design review, R24).
 * The capacitor on tail1 makes the tail current fall over about 0.3 us when hold falls. A step lets the mirror lag and kicks vring by 13 mV.
-XMH tail1 hold tail_switch vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge into the tail
+XMH tail1 hold boost vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge into the tail
+XRH boost tail_switch vss sky130_fd_pr__res_high_po W=0.35 L=201 $ R_u / 2
 XCS tail1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF with 270 kOhm
 
 * pass device and its pd switch
 XMS pass_source pd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 3 uA, slow
 XMP vring pass_gate pass_source vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate sits 0.3 V above vss at slow, 3 uA
 XMG pass_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pass gate off in pd
+XMR vring pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the rail in pd over about 0.5 us, not 4 us through the divider (R23); faster, it dragged the ring's floating gates and osc below ground
 
 * Miller compensation
 * The Miller capacitor ties the pass gate to vring, so in a supply step the pass device sees the
@@ -58,6 +66,7 @@ XCR vring vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 * wire loads
 CW1 pass_gate vss 5f
 CW2 mirror vss 3f
+XCMI mirror vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ about 35 fF: the input pair's channel charge, drawn from mirror as the rail comes up, lifted it 0.1 V above vdd
 CW3 feedback vss 3f
 CW4 tail vss 3f
 CW5 pass_source vss 3f

@@ -10,7 +10,7 @@ QFG bias
 
 A pfet_01v8 pair passes the few nanoamperes that set its resistance only with its gate well below the bias line, and at the slow corner that is below ground. The pairs' gates therefore share two gate lines, vgn for the nfet-side pairs and vgp for the pfet-side ones. Each gate line is the gate and drain of a replica of four pair units whose source is its bias line, so the pairs follow the replica over supply, temperature and process. A sink pulls five times I_r out of each replica into a negative rail, vneg, where I_r is one trim DAC unit taken from the V-to-I gate line through a cascode.
 
-vneg is made inside the macro by a two-phase charge pump whose phases are driven from the ring tap on the ring rail. It sits near -0.87 V while the ring runs and never falls below -1.0 V. Every node below ground touches only pfet gates, p+ diffusion in n-wells at 0 V or above, and the p-well of a deep n-well that holds the sinks, so no junction of the tag's substrate is forward biased. No device sees more than 1.62 V between any two terminals at 1.9 V.
+vneg is made inside the macro by a two-phase charge pump whose phases are driven from the ring tap on the ring rail. It sits near -0.87 V while the ring runs and never falls below -1.0 V. Every node below ground touches only pfet gates, p+ diffusion in n-wells at 0 V or above, and the p-well of a deep n-well that holds the sinks. The ratings that hold, and those that do not, are in Ratings below.
 
 The pump starts with the ring, and the gate lines settle within a few microseconds. Until the sequencer releases hold at the 4th ring cycle, every QFG gate is held on its bias line by a preset switch. In power-down the pump stops and I_r is cut at vdd, and vneg leaks back toward ground within tens of microseconds. A wake-up may start with vneg still negative, and the macro then starts in the same way.
 
@@ -61,6 +61,36 @@ While pd is high every branch is open, the ring rail is discharged, the QFG gate
 When pd falls, the V-to-I converter and the rail regulator start, and the sequencer's reset is held for a few hundred nanoseconds while its rail settles. The sequencer then counts rising edges of the ring clock. At the 4th edge it releases the QFG presets, and at the 16th it raises clk_ok and enables the clock gate. The gate passes the enable only while the ring clock is low, so the first pulse on clk_out is a whole high phase.
 
 Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight from pd, ahead of the shortened clk_out edge, and stays low until the sequencer has counted 16 cycles after the next release, so logic that trusts only clk_ok never sees the short pulse as a clock. A pd pulse of any width from 20 ns up restarts the macro as from a full power-down, and clk_ok rises again about 11 us after pd falls at the slow corner. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
+
+Power-down
+----------
+
+pd is asynchronous. clk_ok falls within 2 ns of pd's rise, ahead of any clk_out edge that pd causes (13 ns ahead or more in the benches). The analog blocks take pd through a 15 ns filter inside the macro, so a pd pulse shorter than about 10 ns may leave them running, while the sequencer still restarts its count; a pulse of 20 ns or more restarts the macro as from a full power-down.
+
+The supply current falls over a few microseconds after pd, while the ring rail, the bias lines and the negative rail empty. At fast (ff, 1.9 V, 85 C, resistors and capacitors low), code 31, after a run, from the pd_current bench (schematic of the analog blocks with the drawn trim DAC and QFG ring extracted, sequencer as RTL):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after pd
+     - Supply current
+   * - 0 to 0.3 us
+     - 7.35 uA
+   * - 0.3 to 1 us
+     - 407 nA
+   * - 1 to 2 us
+     - 78 nA
+   * - 2 to 5 us
+     - 27 nA
+   * - 5 to 10 us
+     - 16.3 nA (15.4 nA at code 0; 9.6 nA at tt and 10.3 nA at slow, each at 1.9 V and 85 C)
+
+A tag that sleeps for more than about 5 us therefore averages close to the last figure, which is the one the pd_current row judges (at most 100 nA). The sequencer's own cells, behind their header switch, add about 10 nA by estimate; they run as RTL in these benches.
+
+Ratings
+-------
+
+The stress bench runs the whole macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, at every corner at -20 and 85 C, and reports the largest voltage between any two terminals of any device and the largest forward bias of any junction (design notes, device stress). At tt and slow no device sees more than 1.95 V, the 1.8 V devices' rating; at fast (1.9 V) the kit's isolation cells see up to 2.26 V for a few nanoseconds as pd is asserted, and 2.03 V when the sequencer's outputs switch, and the ring's floating gates against their preset switches 2.15 V at -20 C, so that rating does not hold at 1.9 V and pd edges. Junctions are forward-biased by up to 0.9 V for tens to hundreds of nanoseconds while the charge pump starts (its flying nodes against the clamps' n-wells), and by 0.35 to 0.65 V for a few microseconds at the QFG pseudo-resistors' wells while the gate lines settle; the 0.3 V limit of the project's stress row is not met. Both stay in the sign-off's open list.
 
 Trim procedure
 --------------

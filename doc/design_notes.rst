@@ -77,27 +77,33 @@ QFG bias
                               vneg -0.883 (lowest -0.899)
       ======================  ==================================================  ==========================================
 
-Stress on the negative rail
----------------------------
+Device stress through wake-up and power-down
+--------------------------------------------
 
-Largest voltage between any two terminals of every device on vneg or on another node below ground, at ff, 1.9 V, 85 C, from a schematic transient of the QFG ring, qfg_bias and the level shifter that runs the ring, then asserts pd with vring and the bias lines collapsing. vneg is -0.88 V while running and still -0.62 V 8 us after pd. The deep n-well nfets count their well ring at vss as a terminal. The limit is 1.95 V.
+The stress bench runs the whole macro, its trim search first, from an operating point in power-down through a wake-up, about a microsecond of running after clk_ok, pd for 6 us, a second wake-up, and pd for good, and saves every node that a device of the macro touches (the sequencer runs as RTL through d_cosim, so its own cells are not judged). It prints the largest voltage between any two terminals of any device, a deep n-well's ring included, and the largest forward bias of any junction, each with the device, terminals and time, over the whole run and over each phase. The table below is from `signoff sim signoff/ringclock.toml stress --samples 0` on the design as committed with this note (samples 0, every corner at -20 and 85 C, the same decks as CI's). Each cell gives the largest figure and the device that sets it; a wake-up cell covers both wake-ups, a power-down cell the time before the first release and both power-downs. The limits are 1.95 V and 0.3 V.
 
-===================================  ===========  ==============
-Device                               Running (V)  Power-down (V)
-===================================  ===========  ==============
-XOA, XOB (pump output, deep n-well)  1.10         0.76
-XKA, XKB (pump clamp)                1.10         0.76
-XCFA, XCFB (flying capacitor)        1.00         0.04
-XCV, XDW (reservoir, well diode)     0.90         0.76
-XSD (sink diode)                     0.90         0.76
-XSN, XSP (sinks)                     0.90         0.76
-XRC (feed cascode)                   1.10         0.83
-XRF (I_r feed)                       1.31         1.62
-XRNR, XRPR (replicas)                0.76         0.70
-XRN, XRP (pairs)                     0.79         0.70
-===================================  ===========  ==============
+   ===========  ======================  ======================  ======================  ================  ======================  ======================
+   Corner       Wake-up (V)             Running (V)             Power-down (V)          Wake-up fwd (V)   Running fwd (V)         Power-down fwd (V)    
+   ===========  ======================  ======================  ======================  ================  ======================  ======================
+   tt, -20 C    1.927 xring.x56         1.777 xgate.xiso_en.x0  1.947 xring.x19         0.869 xqbias.xkb  0.130 xqbias.xoa        0.437 xring.x137      
+   tt, 85 C     1.722 xgate.xiso_ok.x2  1.722 xgate.xiso_en.x2  1.907 xgate.xiso_en.x3  0.780 xqbias.xkb  0.122 xgate.xiso_en.x0  0.308 xgate.xiso_ok.x3
+   slow, -20 C  1.662 xring.x111        1.526 xgate.xiso_en.x0  1.688 xring.x56         0.894 xqbias.xka  0.122 xqbias.xkb        0.533 xvtoi.xp1c      
+   slow, 85 C   1.497 xgate.xiso_ok.x0  1.497 xgate.xiso_en.x0  1.571 xgate.xiso_en.x3  0.744 xqbias.xka  0.100 xqbias.xkb        0.302 xring.x32       
+   fast, -20 C  2.154 xring.x111        2.026 xgate.xiso_en.x2  2.258 xgate.xiso_en.x3  0.861 xqbias.xkb  0.165 xqbias.xoa        0.379 xring.x105      
+   fast, 85 C   2.019 xgate.xiso_ok.x2  2.019 xgate.xiso_en.x2  2.219 xgate.xiso_en.x3  0.681 xqbias.xkb  0.132 xqbias.xoa        0.323 xgate.xiso_ok.x3
+   ===========  ======================  ======================  ======================  ================  ======================  ======================
 
-At ss, -20 C, 1.3 V the feed cascode is the worst at 1.27 V.
+   In the extracted ring, x19, x56 and x111 are preset switches (gate on hold, drain on a pfet-side floating gate) and x105 and x137 ring-stage nfets; xp1c is the OTA's pair1 clamp, whose n-well sits on vddon, which sinks behind the header in pd.
+
+The first cut's converter (R20) and QFG feed (R21) no longer appear. What is left is of five kinds:
+
+- the pump's flying nodes at its first edges, which forward-bias the clamps' p+ drains by 0.68 to 0.89 V, and the output switches' drains to the p-well while vneg is still near ground (R22, open; see below);
+- the pseudo-resistors' p+ diffusions against their wells on the shared source, by 0.35 to 0.65 V while the gate lines settle after the pump starts (see below), which the running-phase junction column does not show only because the gate lines settle before clk_ok;
+- at pd entry, the node between the two nfets of the kit's isolation cells (lpflow_inputiso0p_1), which the sleep input turns off before the sequencer's output falls, so the falling input takes the node 0.2 to 0.36 V below ground, with 2.22 to 2.26 V across the upper nfet at fast; the same cell gave 1.92 V at tt in the first cut. While the clock runs, the same cells' outputs overshoot by 0.12 V at fast when the sequencer's outputs switch (2.02 V);
+- at pd entry and at the second release, the ring's pfet-side floating gates, which the rail's fall drags 0.15 to 0.25 V below ground against the preset switches' gates on hold (2.15 V at fast and -20 C), and the ring's nodes, whose nfet junctions reach 0.38 to 0.44 V forward;
+- in power-down at slow and -20 C, the OTA's pair1 clamp XP1C, whose n-well on vddon sinks below its drain behind the header (0.53 V forward).
+
+Both figures therefore stay in signoff/pending (design failures below). In every phase but these, every device stays within 1.95 V and every junction within 0.3 V at every corner and temperature.
 
 Design failures
 ---------------
@@ -117,8 +123,8 @@ V-to-I supply dependence from the reference drop
 Gate-line loop unstable
    With the source follower alone the gate-line loop had a margin of -7 degrees. A feed-forward MIM capacitor from the reference drain to the gate line makes the reference pfet act as a diode at high frequency.
 
-Slow V-to-I start-up (three attempts)
-   The first cut settled idac at code 31 within 1% in 6.72 us at typical, 5.95 us at slow and 4.62 us at fast (code 0: 4.05, 4.22 and 3.23 us). A second attempt, with the reference drain clamped to vdd in power-down, a latching release detector and a raised OTA bias during the kick, reached 4.72 us at typical and 3.10 us at fast but 8.29 us at slow, and its detector gave a second DC state. Waveforms of the first cut show four mechanisms. The reference drain sits at 0 V in power-down, so XCM starts charged to -vdd and the kick drags the drain and with it vset below ground. The bias copy then sees a large V_GS, the bias line jumps to about 1 V and the gate-line sink pulls the line to 0.1 V. The reference then carries 20 times its current, its drain is bootstrapped above vdd through XCM and the follower lifts the gate line to 1.2 V, where only the sink can bring it back. XSF also lifts fgate past its final value, so vset overshoots to 0.82 V and the 48 nA OTA slews it back at 0.1 V/us. The third attempt replaces the drain-triggered kick by the timer window with the diode landing described above, holds the drain at vdd in power-down, doubles the gate-line sink (280 nA, with a follower twice as wide so its V_GS and the reference headroom stay put) and enlarges XCM to 2.2 pF. With the schematic trim_dac and XCM of 34 x 34 um it settled within 4.60 us everywhere. The extracted trim_dac moved typical, code 31, to 5.11 us, and XCM of 33 x 33 um brought every corner back under 5 us, by 4 ns at typical and code 31. In the whole circuit, though, the ring raced during the window (see below), so the third attempt was not taken and the converter is back at the first cut, which settles idac at code 31 in 8.27 us at typical with the drawn DAC. vtoi_startup stays in signoff/pending after three recorded attempts.
+Slow V-to-I start-up (four attempts)
+   The first cut settled idac at code 31 within 1% in 6.72 us at typical, 5.95 us at slow and 4.62 us at fast (code 0: 4.05, 4.22 and 3.23 us). A second attempt, with the reference drain clamped to vdd in power-down, a latching release detector and a raised OTA bias during the kick, reached 4.72 us at typical and 3.10 us at fast but 8.29 us at slow, and its detector gave a second DC state. Waveforms of the first cut show four mechanisms. The reference drain sits at 0 V in power-down, so XCM starts charged to -vdd and the kick drags the drain and with it vset below ground. The bias copy then sees a large V_GS, the bias line jumps to about 1 V and the gate-line sink pulls the line to 0.1 V. The reference then carries 20 times its current, its drain is bootstrapped above vdd through XCM and the follower lifts the gate line to 1.2 V, where only the sink can bring it back. XSF also lifts fgate past its final value, so vset overshoots to 0.82 V and the 48 nA OTA slews it back at 0.1 V/us. The third attempt replaces the drain-triggered kick by the timer window with the diode landing described above, holds the drain at vdd in power-down, doubles the gate-line sink (280 nA, with a follower twice as wide so its V_GS and the reference headroom stay put) and enlarges XCM to 2.2 pF. With the schematic trim_dac and XCM of 34 x 34 um it settled within 4.60 us everywhere. The extracted trim_dac moved typical, code 31, to 5.11 us, and XCM of 33 x 33 um brought every corner back under 5 us, by 4 ns at typical and code 31. In the whole circuit, though, the ring raced during the window (see below), so the third attempt was not taken and the converter is back at the first cut, which settles idac at code 31 in 8.27 us at typical with the drawn DAC. vtoi_startup stays in signoff/pending after three recorded attempts. The fourth attempt is the start-up that R20 asked for (V-to-I converter outside the rails, below): ref_drain held at vdd in pd, a kick limited to a few microamperes that ends when the gate line reaches its working level, and XCM held at the follower's V_GS while it pulls. It settles idac at code 31 within 1% in 6.26 us at tt, 7.70 us at slow and 5.11 us at fast (vtoi_start, code 0: 5.98, 5.20 and 4.23 us), against 8.66, 7.98 and 6.12 us for the first cut, so vtoi_startup is still missed and stays in signoff/pending.
 
 Slow OTA bias at pd release
    The bias line of the OTA tail and the gate-line sink is charged only by the 25 nA bias copy, so it comes up about 1.3 us after pd release at typical. Until then the set-point OTA has no tail and the gate line has no sink.
@@ -295,4 +301,25 @@ Benches without shared runs
    Each bench now saves only the nodes that it measures (function no longer saves the supply current, duty neither). The effect on CPU time is within the run-to-run spread, and the waveform files are smaller. Every transient prints its CPU seconds and the time it reached, in the bench's log and in the run's own log.
 
    In the clean-clone CI run of 90480e7 the 64 searches took one transient twice (tt samples whose landing was code 14), two transients 56 times and three 6 times, 132 trim transients at a mean of 27.4 s of CPU (60.3 core-minutes). The third transient ran at three fast and three slow samples, where the prediction on 38 + code missed the landing by one code: mismatch moves each sample's offset from the tt line by about two units. The 18 frequency points took 80.3 s each, and CI took 1156 s on 8 cores and 134.6 core-minutes in all. Every figure of the results table stayed within 0.1% or one trim code of the cached run of 7a7035b, but for untrimmed_spread, whose worst sigma over mean moved from 1.190% (tt) to 1.208% (fast): code 14 is now read over the 3 us window that follows clk_ok at every corner, where the fixed 16 us run read it over 5.3 us at tt, 6.9 us at fast and 3.3 us at slow, which moved the nominal tt frequency by 0.05% (1.95094 against 1.95184 MHz). The samples of the old run were not kept, so their own shifts were not compared.
+
+V-to-I converter outside the rails at pd release (design review, R20)
+   In power-down ref_drain sat at 0 V and the gate line at vdd, so XCM started charged to -vdd. The kick, a strong switch to ground, took the gate line to about 0.1 V within tens of nanoseconds and dragged ref_drain and vset below ground with it, and the reference, fully on, then charged ref_drain and bootstrapped it through XCM to 2.0 to 2.5 V while the follower lifted the line. The stress bench found two more excursions on the same release: pair2 of the set-point OTA rose to 3.3 to 4.9 V at fast, as vset rose and the long input device's channel charge came from its drain while both of pair2's devices were off, and a kick that ended on the reference's drain level at typical stayed on for good once the reference was made a diode, because the drain then sat below the kick logic's threshold. The converter now holds ref_drain at vdd in pd with a strong pfet, so XCM starts empty; the kick pulls through R_u / 2, so the line falls at about 1 V/us; four DAC fingers on the line (XRK) against 1/32 of the kick's own reference current (XKR, XKD, XKT), which flows only while the kick is high, end the kick once the reference carries its share of the pull, which tracks the corners; while the kick pulls, XSH ties ref_drain to the gate line through XSHD, a copy of the follower, fed by about 1 uA, so XCM holds the follower's V_GS when the kick ends; and two reverse-biased lvt pfets hold pair1 and pair2 below fgate plus a threshold. On the way, a sink for the detector copied from the bias mirror overshot with the mirror at typical and let the kick run to 0.1 V; a filter on the gate-line sink's gate loaded the 24 nA bias line and slowed the OTA by microseconds; and an empty XCM left the follower off for 10 us at 1.9 V while the reference charged it with its small excess current. None of these was kept. vtoi_stability keeps 48.5 degrees at fast.
+
+QFG feed below ground (design review, R21)
+   XRF's gate-drain capacitance coupled the gate line's fall at release onto feed, which carries 13 nA and could not recover, and in pd feed_top floated behind XRS and coupled up to 2.34 V. XRS is removed: the converter holds the gate line at vdd in pd, which turns XRF off. A capacitor of about ten times XRF's gate-drain capacitance on feed held it up, but the 13 nA feed then took about 8 us to charge it, so the sinks, the gate lines and the frequency at clk_ok were late (the trim search read 2% high at slow). XFC, an nfet from vdd with its gate on vref, now holds feed above about 0.1 V; in use feed sits at the cascode's V_SG of 0.8 to 0.9 V and XFC is off by 0.3 V or more.
+
+Pump's flying nodes above ground (design review, R22, three attempts, open)
+   Before the pump runs, the sinks pour about 80 nA into vneg, which rises to +0.3 to +0.6 V, and on the pump's first edges each flying node rises with its phase while the other flying node, the gate of its clamp, is still at ground, so the node is held only by the clamp's p+ drain to its n-well at vss (0.68 to 0.90 V forward in the stress runs) and by the output switch's drain to the p-well. The first attempt cut the feed while hold was high, by switching XRF's gate to vdd through vdd-domain switches: vneg then stayed near ground until the pump ran, but the flying nodes still reached 0.6 to 0.9 V on the first edges, and the 13 nA feed took 8 us to charge the feed node once hold fell, so the gate lines settled after clk_ok (2.6 MHz at hold against 1.93 MHz settled at tt and 85 C). The second put the feed cascode's gate on hold, which left 2.8 V between its gate and its drain once vneg was pumped while hold was high. The third held both phases low while hold was high, so the flying nodes do not follow the rail's ramp, and made the clamps stronger (lvt, 1 x 0.5 um): the first edges after hold still gave 0.64 to 0.85 V. None was kept. A clamp that holds a flying node at vss on the first edge and is off when the node swings to -0.96 V needs a gate below the node (an nfet) or a gate below vss by a threshold (a pfet), and no node of the macro is below ground before the pump has run; a diode clamp is itself a forward-biased junction. junction_forward_v stays in signoff/pending with its best figure.
+
+Pseudo-resistor wells forward-biased while the gate lines settle
+   The stress bench found the pseudo-resistor pairs' p+ diffusions 0.35 to 0.65 V forward-biased against their own wells, which sit on the pair's shared source, for a few microseconds after the pump starts: the gate lines fall at about 0.25 V/us and drag the floating wells down through the gate capacitance, and the junction feeds the wells. With the wells on the bias lines (idac and vbp) instead, no pair junction exceeded 0.13 V at fast, but the bias lines' own rise at wake-up then dragged the gate lines up through the pairs' gate-to-well capacitance, the gate lines settled about 3 us later, and the trim search read 1.6 to 2.2% high at slow, because the frequency had not settled by clk_ok. The drawn ring keeps its wells on the shared source; this adds to junction_forward_v's open account.
+
+Nodes outside the rails at pd and hold edges
+   With R20 and R21 mended, the stress bench showed many smaller excursions of 50 to 270 mV, each at an edge of pd or hold. The kit buffer's 1 ns pd edge coupled each block's pd inverter output and clamped nodes outside the rails (the ring's pdb to -0.2 V through 14 fF of wiring to pd, bias_p 0.13 V above vdd through XCLP's channel charge), so the bias, trim, rail, ring, QFG and level-shifter blocks now take pd through R_u / 8 into about 0.3 pF (a 15 ns edge), and clk_ok and the clock gate take pd itself. The rail's input pair, turning on at release with its drains floating, lifted pass_gate and the OTA mirror up to 0.1 V above vdd: the tail switch now turns on through R_u into 50 fF and a 35 fF capacitor holds the mirror (rail_loop keeps 50.2 degrees). The kit's clock gate (dlclkp_1) left its nand stack node and its latch's feedback stack node floating while gated off, and each clk_raw edge took them 0.28 V below ground and 0.44 V above vdd; the gate is now drawn from inverters and transmission gates with hvt pfets (its 32 nA of pd leakage with regular pfets is gone). The pfets on vddon have their wells on vdd, so no well floats below its drain in pd. The level shifter's latch nodes and the clock gate's latch nodes carry about 10 to 20 fF each, the clk_ok driver takes pd and the isolated clk_ok through 2 ns filters, and the sequencer's hold output carries 5 fF of wiring. The cosimulated sequencer's first evaluation at the start of a run sent an edge into its unpowered output cells, which took hold_seq 0.24 V below ground; its wrapper now shows the reset values until the power-up pulse has ended. When the ring's footer opened at pd, its channel charge took the floating vlow, and through the copy stack vbp and the preset gates, 0.38 V below ground; a pd switch (XFTC) now holds vlow. Filters on the sequencer's other outputs were tried and removed: the slower input let the isolation cell's lower nfet turn off later and took its stack node further below ground at pd entry.
+
+Power-down current after a run (design review, R23)
+   Taken after a run, the current at fast after pd was 330 nA in the first 0.3 us and 23 nA after 13 us (the review's run), and after the first fixes still 66 nA from 5 to 10 us: the new clock gate's regular-threshold pfets leaked 32 nA in pd and the level shifter's output pfet 20 nA, once the latch was set with na low. The clock gate now uses hvt pfets, and the latch is set the other way (nb low, na high), which keeps the output stage's series pfet off. XMR pulls vring down in pd over about 0.5 us; a faster pull (0.2 us) dragged the ring's floating gates and osc below ground, and a longer device (L = 20) made the operating point at slow fail to converge. At fast, code 31, the supply current after pd is now 7.35 uA in the first 0.3 us (the rail and the bias lines emptying), 407 nA from 0.3 to 1 us, 78 nA from 1 to 2 us, 27 nA from 2 to 5 us and 16.3 nA from 5 to 10 us (15.4 nA at code 0); at tt it is 9.6 nA and at slow 10.3 nA from 5 to 10 us (the pd_current bench, samples 0). pd_current averages from 5 to 10 us after pd: by 5 us the rail, the bias lines and the pump have emptied, and what is left is leakage that falls slowly with vneg, so a tag that sleeps for more than a few microseconds draws this figure.
+
+Rail loop with hold high (design review, R24)
+   With hold shorting the lower tail unit, the tail doubled and the loop crossed over at 4.1 MHz with the heaviest load, 44.3 degrees at tt. hold now puts R_u / 2 across that unit, a tail of 1.5 times its running current: hold high gives 52.5 (tt), 52.5 (fast) and 59.4 (slow) degrees at 3 uA before the mirror capacitor and 50.2, 50.3 and 56.2 with it, and the wake-up still meets its row (wake_time at most 13.3 us).
 

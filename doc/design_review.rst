@@ -124,10 +124,50 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
      - serious
      - The ring's bias diodes and copies are stacks of L = 2 segments of about 200 um^2 each and the starve devices have about 3% current sigma each. The node load is set so that the trim search lands on code 15 at tt, 26 at slow and 5 at fast, and the line f = a (N0 + code) puts a slow die at -3 sigma near code 30 and a fast die at +3 sigma near code 2.
      - trim on ten samples at every corner (trim_reach), and the project row untrimmed_spread (sigma over mean at most 0.02)
+
+The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as netlists and run outside CI, whole circuit with internal probes, at fast, at ff and -20 C, at tt and at slow (R20 to R24), and the run cache was reviewed with the benches (R25). The stress bench, which came with R20 to R22, judges every device of the macro through two wake-ups and two power-downs, and it found faults of its own beyond these findings: they are in the design notes (Device stress through wake-up and power-down).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - At every pd release the V-to-I converter drove nodes outside the rails: XCM started charged to -vdd, the kick took the gate line to 0.12 V and dragged ref_drain and vset to -0.36 V (fast) and -0.46 V (ff, -20 C), and the reference then bootstrapped ref_drain to 2.34 V (fast), 2.53 V (ff, -20 C) and 2.02 V (tt) through XCM.
+     - serious
+     - ref_drain is held at vdd in pd with the gate line, so XCM starts discharged. The kick pulls the gate line through R_u / 2 (a few microamperes) and ends when four DAC fingers on the line, against a copy of the kick's own reference current, show that the line has reached its working level; while it pulls, XSH and XSHD hold XCM at the follower's V_GS, so the follower takes over at once. Clamps keep the OTA's cascode sources below fgate plus a threshold. The stress bench showed no V-to-I node outside the rails at any corner or temperature.
+     - the project rows stress_max_v and junction_forward_v (stress bench, every corner at -20 and 85 C); vtoi_start and vtoi_loop; vtoi_startup stays in signoff/pending with its fourth attempt
+   * - R21
+     - The gate line's fall at pd release coupled the QFG feed to -0.57 V (fast), and XRC's n-well with it 0.57 V below the substrate; in pd feed_top floated behind XRS up to 2.34 V.
+     - serious
+     - XRS is removed and XRF's source is on vdd (the gate line at vdd turns it off in pd). XFC, a follower from vref, holds feed above about 0.1 V and is off by 0.3 V or more in use. A capacitor on feed, as first proposed, took microseconds to charge from the 13 nA feed and held the gate lines back; it was not kept.
+     - stress_max_v and junction_forward_v; no feed or XRC figure appears among the largest in any stress run
+   * - R22
+     - In the first microsecond after release the pump's flying nodes rose to +0.77 V (fast) and +0.91 V (ff, -20 C), forward-biasing the clamps' p+ drains, and vneg rose to +0.45 V.
+     - minor
+     - Not fixed. Three attempts are recorded in the design notes; a clamp that holds a flying node at vss on the pump's first edges and is off when the node swings to -0.96 V needs a gate below that node, which no node gives before the pump has run.
+     - junction_forward_v, which stays in signoff/pending with its best figure
+   * - R23
+     - pd_current was taken from an operating point in power-down; after a run at fast the supply current after pd was 330 nA in the first 0.3 us and 23 nA at 13 to 18 us, against 8.7 nA, because vring discharged through the divider and the level shifter's latch stayed in its run state.
+     - minor
+     - XMR pulls vring down in pd, the level shifter's latch is set in pd (nb low, na high, which also keeps its output stage from leaking), and pd_current asserts pd after clk_ok and averages from 5 us to 10 us after pd, with the current against time after pd in the bench's log and the datasheet.
+     - pd_current at every corner, codes 0 and 31
+   * - R24
+     - With hold high and the heaviest ring load the rail loop had 44.3 degrees at tt, 45.2 at fast and 50.0 at slow.
+     - minor
+     - hold now puts R_u / 2 across the lower tail unit (1.5 times the tail current) instead of shorting it, and a 35 fF capacitor holds the OTA mirror node. rail_loop judges both hold states at 0.3 and 3 uA.
+     - rail_loop (row rail_stability), four cases at every corner
    * - R25
      - Every whole-circuit bench copied the waveforms of transients that another bench had run, 128 of 340 transients in the CI run of 8a56f28, so a row could stand on another bench's run or on a stale result of a changed circuit.
      - serious
      - The run cache is removed, and no bench reads a result of another bench or of an earlier run. Each runs its own trim search and its own runs, made cheaper instead: every run that measures the steady clock ends a fixed window after clk_ok rises, and the trim search predicts its landing code from code 14 alone, which takes two transients where the old search took three.
      - each whole-circuit bench's own log (command.log of its signoff run), which lists its trim transients and runs with their CPU seconds, and the table of transients and CPU minutes of each bench that `make test` prints in the CI log
-
-The cases of the second reading map onto these rows. Its first case, pfet pseudo-resistors that can't be turned on at the slow corner, is R12, and its second, the supply rows without the sequencer, is R13.

@@ -55,6 +55,8 @@ XGN, XGP (load_n, load_p) 2/2 um                       1.8/2 um
 XCN (node)                2 x 2 um                     2 x 2 um
 ========================  ===========================  ===============================
 
+A minimum nfet beside the footer (XFTC) holds vlow at vss in power-down: when the footer opened at pd, its channel charge took the floating vlow and the pfet bias line with it below ground (design notes, nodes outside the rails at pd and hold edges).
+
 ``make layout`` builds both blocks, and ``signoff run signoff/qfg_ring.toml`` gives zero DRC errors, an LVS match and its row met. The row runs the ring at 0.64 uA on a 1.0 V rail with both gate lines sunk by 66 nA (five DAC units, as qfg_bias sinks them), and gives 1.948 MHz at tt, 1.629 MHz at slow and 2.216 MHz at fast.
 
 ========================================  ===============

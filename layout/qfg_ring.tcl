@@ -82,7 +82,7 @@ foreach k $order {
 
 # Footer and power-down devices
 set n_row [concat $n_row [tapped p vss "" {
-    {device footer vlow pdb vss} {device preset_n pdb pd vss} {device preset_n idac pd vss}}]]
+    {device footer vlow pdb vss} {device preset_n pdb pd vss} {device preset_n idac pd vss} {device preset_n vlow pd vss}}]]
 set p_row [concat $p_row [tapped n vring ring {{device pd_pu vring pdb vbp ring}}] [list \
     [list space [um 2] {}] [list tap n vdd [um 1] supply] {device pd_p vdd pd pdb supply}]]
 

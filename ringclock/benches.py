@@ -3,8 +3,8 @@
 import os
 import sys
 
-from . import measure, trim
-from .simulate import T_RELEASE, Setup, SimulationError
+from . import measure, stress, trim
+from .simulate import TESTBENCH, Setup, SimulationError
 from .waveform import WaveformError
 
 TRIM_VDD = 1.6
@@ -19,6 +19,20 @@ BOUND_STOP = 30e-6
 TRIM_WINDOW = 3e-6
 RUN_WINDOW = 6e-6
 EVENTS_STOP = 40e-6
+
+# Power-down current: pd held from the first pd event (about PD_LEAD after clk_ok) for good; the current is averaged
+# from PD_WAIT after pd over PD_WINDOW, and its decay is logged over PD_PROFILE
+PD_HELD = 1.0
+PD_LEAD = 2e-6
+PD_WAIT = 5e-6
+PD_WINDOW = 5e-6
+PD_PROFILE = ((0, 0.3e-6), (0.3e-6, 1e-6), (1e-6, 2e-6), (2e-6, 5e-6), (5e-6, 10e-6))
+
+# Stress run: a wake-up, pd held STRESS_OFF, a second wake-up, then pd for good, and STRESS_TAIL of it
+STRESS_OFF = 6e-6
+STRESS_TAIL = 2e-6
+STRESS_STOP = 45e-6
+COSIMULATED = ("ringclock_seq",)
 
 # Supply profile of the step bench: 0.3 V steps in 1 us, each held 3 us, from clk_ok on
 STEP_START = 16e-6
@@ -182,12 +196,79 @@ def bench_duty(setup):
 
 
 def bench_pd_current(setup):
+    """Supply current in power-down on a macro that has run: pd is asserted after clk_ok and held.
+
+    The current is averaged from PD_WAIT after pd over PD_WINDOW, once the rail, the bias lines and the negative
+    rail have discharged; the log gives the current against time from pd on.
+    """
     vdd, temp = point()
     for code in (0, 31):
-        wave = setup.run(f"pd_code{code}", vdd, temp, code, 4e-6, pd_after=1, probes=("pd", "clk_out"))
-        current = -measure.average(wave.time, wave["i(vdd)"], T_RELEASE + 2e-6, 4e-6)
-        say(f"pd current at code {code}: {current * 1e9:.3f} nA")
+        wave = setup.run(f"pd_code{code}", vdd, temp, code, BOUND_STOP + PD_WAIT + PD_WINDOW, pd_events=1,
+                         t_pulse=PD_HELD, probes=("pd", "clk_ok"), gate=False,
+                         after_ok=PD_LEAD + PD_WAIT + PD_WINDOW)
+        half = vdd / 2
+        release = measure.release_time(wave.time, wave["pd"], half)
+        asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
+        if len(asserted) == 0:
+            raise measure.MeasureError("pd is never asserted after clk_ok")
+        start, stop = asserted[0] + PD_WAIT, asserted[0] + PD_WAIT + PD_WINDOW
+        if wave.time[-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"the run ends at {wave.time[-1] * 1e6:.3f} us, before the window ends at "
+                                       f"{stop * 1e6:.3f} us")
+        supply = -wave["i(vdd)"]
+        profile = [(a, b, measure.average(wave.time, supply, asserted[0] + a, asserted[0] + b)) for a, b in PD_PROFILE]
+        say(f"pd current at code {code} after pd at {asserted[0] * 1e6:.3f} us: " + ", ".join(
+            f"{current * 1e9:.2f} nA from {a * 1e6:g} to {b * 1e6:g} us" for a, b, current in profile))
+        current = measure.average(wave.time, supply, start, stop)
+        say(f"pd current at code {code}: {current * 1e9:.3f} nA, averaged from {PD_WAIT * 1e6:g} to "
+            f"{(PD_WAIT + PD_WINDOW) * 1e6:g} us after pd")
         figure("i_pd_na", current * 1e9)
+
+
+def bench_stress(setup):
+    """Largest terminal voltage and junction forward bias of every device through two wake-ups and two pds."""
+    code = trimmed(setup).code
+    vdd, temp = point()
+    flat = stress.flatten(setup.macro_texts(), stress.read_instance(TESTBENCH, "Xdut"), cosimulated=COSIMULATED)
+    nodes = flat.nodes()
+    say(f"stress: {len(flat.devices)} kit devices, {len(flat.junctions)} junctions and {len(nodes)} nodes judged; "
+        f"{flat.wiring} wiring capacitors are not devices; not judged: "
+        + ", ".join(f"{count} {name} (run as RTL through d_cosim)" for name, count in flat.skipped.items()))
+    wave = setup.run("stress", vdd, temp, code, STRESS_STOP, pd_events=1, t_pulse=STRESS_OFF, probes=nodes,
+                     currents=(), raw=True)
+    half = vdd / 2
+    release = measure.release_time(wave.time, wave["pd"], half)
+    asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
+    released = measure.crossings(wave.time, wave["pd"], half, -1, start=release + 1e-9)
+    ready = measure.crossings(wave.time, wave["clk_ok"], half, +1)
+    if len(asserted) != 2 or len(released) != 1 or len(ready) != 2:
+        raise measure.MeasureError(f"pd rises {len(asserted)} times, falls {len(released)} times after release and "
+                                   f"clk_ok rises {len(ready)} times; 2, 1 and 2 are planned")
+    if wave.time[-1] < asserted[1] + STRESS_TAIL:
+        raise measure.MeasureError(f"the run ends {(wave.time[-1] - asserted[1]) * 1e6:.2f} us after the last pd, "
+                                   f"not {STRESS_TAIL * 1e6:g} us")
+    signals = {node: wave[node] for node in nodes if node in wave}
+    phases = [("in power-down before release", None, release), ("through the first wake-up", release, ready[0]),
+              ("running", ready[0], asserted[0]), ("in power-down", asserted[0], released[0]),
+              ("through the second wake-up", released[0], ready[1]), ("running again", ready[1], asserted[1]),
+              ("after pd for good", asserted[1], None)]
+    for name, start, stop in phases:
+        worst, forward = stress.measure(flat, wave.time, signals, start, stop)
+        span = f"{(start or 0) * 1e6:.3f} to {(stop or wave.time[-1]) * 1e6:.3f} us"
+        say(f"stress {name} ({span}): largest terminal voltage {worst.describe()}; "
+            f"largest junction forward bias {forward.describe()}")
+    whole = stress.Stress(flat, wave.time, signals)
+    worst, forward = whole.worst()
+    by_stress, by_forward = whole.ranking()
+    say("stress: devices with the largest terminal voltage over the run: "
+        + "; ".join(record.describe() for record in by_stress))
+    say("stress: devices with the largest junction forward bias over the run: "
+        + "; ".join(record.describe() for record in by_forward))
+    say(f"stress_max_v is set by {worst.describe()}")
+    say(f"junction_forward_v is set by {forward.describe()}")
+    figure("stress_max_v", worst.value)
+    figure("junction_forward_v", forward.value)
+    figure("trim_code", code)
 
 
 def bench_supply_step(setup):
@@ -221,7 +302,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]](Setup.from_signoff())
-    except (SimulationError, WaveformError, measure.MeasureError, trim.TrimError) as error:
+    except (SimulationError, WaveformError, measure.MeasureError, trim.TrimError, stress.StressError) as error:
         print(f"{argv[0]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,12 +6,13 @@ import resource
 import subprocess
 from pathlib import Path
 
-from .waveform import read_wrdata
+from .waveform import read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("vtoi", "trim_dac", "rail_reg", "qfg_ring", "qfg_bias", "level_shifter", "clock_gate")
 PROBES = ("pd", "clk_out", "clk_ok", "xdut.clk_raw", "xdut.rst_n", "xdut.hold")
 T_RELEASE = 1e-6
+TESTBENCH = ROOT / "bench" / "ringclock_tb.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_1",)
 DRAWN = ("trim_dac", "qfg_ring")
@@ -28,6 +29,22 @@ def trim_bits(code):
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def included(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files that they name."""
+    path = Path(path)
+    if depth > 8:
+        raise SimulationError(f"{path}: includes nested more than eight deep")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        found = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$', line)
+        if found:
+            target = Path(found.group(1))
+            lines.append(included(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 class Setup:
@@ -98,6 +115,14 @@ class Setup:
             raise SimulationError("the header sets no .temp or .param vdd to replace")
         return text
 
+    def top(self):
+        """The macro's top level, with its includes dropped, since the netlist defines the blocks."""
+        return re.sub(r"(?im)^\.include .*$", "", (ROOT / "circuit" / "ringclock.spice").read_text())
+
+    def macro_texts(self):
+        """The netlist texts that define the macro as every run simulates it: the blocks and the top level."""
+        return [included(self.netlist), self.top()]
+
     def bench_cells(self):
         """Kit cells that the testbench drives and loads with, where the netlist does not already define them."""
         defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text(errors="replace")))
@@ -114,11 +139,12 @@ class Setup:
         return "\n".join(text) + "\n"
 
     def run(self, label, vdd, temp, code, stop, pd_after=0, pd_events=0, steps=None, probes=PROBES, currents=("vdd",),
-            step="10n", gate=True, after_ok=None):
+            step="10n", gate=True, after_ok=None, t_pulse=40e-9, raw=False):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
         With after_ok set, the run ends that long after clk_ok first rises, and stop only bounds a run whose
-        clk_ok never rises.
+        clk_ok never rises. With pd_events set, the first pd pulse lasts t_pulse. With raw set, every probe is a
+        node voltage and the run is written as a binary raw file, for runs that save many nodes.
 
         Gear integration keeps the trapezoidal ringing off the standard cells' latch nodes. Where clk_out is judged
         (gate true), the charge tolerance is well below the default 10 fC, because the clock gate's latch otherwise
@@ -131,17 +157,17 @@ class Setup:
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
         (self.folder / f"{stem}.header.spice").write_text(self.header_at(vdd, temp))
-        top = re.sub(r"(?im)^\.include .*$", "", (ROOT / "circuit" / "ringclock.spice").read_text())
-        (self.folder / "ringclock_top.spice").write_text(top)
+        (self.folder / "ringclock_top.spice").write_text(self.top())
         sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
         sequencer += self.bench_cells()
         (self.folder / "seq_cosim.spice").write_text(sequencer)
         vectors = [f"v({name})" for name in probes] + [f"i({name})" for name in currents]
+        saves = [".save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
         t_step, levels = steps if steps else (1.0, (vdd,) * 4)
         if len(levels) != 4:
             raise ValueError(f"a supply profile takes four levels, not {len(levels)}")
         parameters = trim_bits(code) | {"t_release": T_RELEASE, "pd_after": pd_after, "pd_events": pd_events,
-                                        "t_step": t_step} | {f"vdd_{index}": level for index, level in enumerate(levels, 1)}
+                                        "t_pulse": t_pulse, "t_step": t_step} | {f"vdd_{index}": level for index, level in enumerate(levels, 1)}
         deck = [
             f"* ringclock {label}, code {code}, {vdd} V, {temp} C",
             f'.include "{stem}.header.spice"',
@@ -149,21 +175,21 @@ class Setup:
             '.include "ringclock_top.spice"',
             '.include "seq_cosim.spice"',
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
-            f'.include "{ROOT}/bench/ringclock_tb.spice"',
-            ".save " + " ".join(vectors),
+            f'.include "{TESTBENCH}"',
+            *saves,
             ".option method=gear chgtol=1e-16" if gate else ".option method=gear",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
             *self.transient(step, stop, vdd, after_ok),
-            f"wrdata {stem}.dat " + " ".join(vectors),
+            *([f"set filetype=binary", f"write {stem}.raw"] if raw else [f"wrdata {stem}.dat " + " ".join(vectors)]),
             ".endc",
             ".end",
         ]
         (self.folder / f"{stem}.sp").write_text("\n".join(deck) + "\n")
         seconds = self.ngspice(stem)
-        wave = read_wrdata(self.folder / f"{stem}.dat")
+        wave = read_raw(self.folder / f"{stem}.raw") if raw else read_wrdata(self.folder / f"{stem}.dat")
         summary = f"{stem}: ngspice took {seconds:.1f} s of CPU and ended at {wave.time[-1] * 1e6:.3f} us"
         print(summary, flush=True)
         with open(self.folder / f"{stem}.log", "a") as output:

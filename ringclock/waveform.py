@@ -1,4 +1,4 @@
-"""Waveforms written by ngspice's wrdata."""
+"""Waveforms written by ngspice's wrdata, or by write as a binary raw file."""
 
 import math
 from pathlib import Path
@@ -31,7 +31,9 @@ class Waveforms:
         for candidate in (key, f"v({key})"):
             if candidate in self.signals:
                 return self.signals[candidate]
-        raise WaveformError(f"no vector {name} in the waveform (it has {', '.join(sorted(self.signals))})")
+        names = sorted(self.signals)
+        listed = ", ".join(names[:12]) + (f" and {len(names) - 12} more" if len(names) > 12 else "")
+        raise WaveformError(f"no vector {name} in the waveform (it has {listed})")
 
     def __contains__(self, name):
         key = name.lower()
@@ -61,6 +63,41 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two rows of data")
     table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value is not finite")
+    return Waveforms(table[:, 0], {name: table[:, column] for column, name in enumerate(names) if column})
+
+
+def read_raw(path):
+    """Read a real binary raw file that ngspice's write made (filetype=binary); vectors keep ngspice's names."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: no binary section; write it with filetype=binary")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [row.split()[1] for row in header[number + 1:] if row.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise WaveformError(f"{path}: a complex raw file is not a transient")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: the header gives no number of variables or points") from None
+    if len(names) != count or not names or names[0].lower() != "time":
+        raise WaveformError(f"{path}: {len(names)} variable names against {count}, starting with time")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise WaveformError(f"{path}: {len(body)} bytes of data against {8 * count * points}")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")
     return Waveforms(table[:, 0], {name: table[:, column] for column, name in enumerate(names) if column})

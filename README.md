@@ -6,7 +6,7 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ```
  vref ──┬──► vtoi ──gate_line──┬──► trim_dac ──idac──► qfg_ring ──osc──┬──► level_shifter ──clk_raw──┬──► clock_gate ──► clk_out
-        │   (OTA, lvt follower,│   (pfet reference,    (bias stacks,     │   (cross-coupled,           │   (dlclkp_1 gate,
+        │   (OTA, lvt follower,│   (pfet reference,    (bias stacks,     │   (cross-coupled,           │   (latch-and-switch gate,
         │    R_set = 3 R_u,    │    base of 34 units,   five QFG stages, │    output NOR)              │    drivers,
         │    gate-line         │    binary units        pfet_01v8 pairs, │                             │    isolation,     ──► clk_ok
         │    follower, start-  │    1 to 16)            replicas,        │                             │    header, reset)
@@ -60,8 +60,6 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 
 Two rows miss, each after three recorded attempts. The V-to-I converter settles within 1% in 8.66 us at code 31 and tt against 5 us, and clk_out periods reach 12.2% off (495 to 569 ns) at slow while vdd steps, against 8%, where the converter's reference drop and the rail each cost about half. The design notes give both accounts.
 
-The text of the rail regulator's phase-margin row names both hold states, as the locked limits now do, but the rail_loop bench still judges the loop with hold low only, so its figures are those of hold low. Hold high stands in signoff/pending as not built.
-
 The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.5755 MHz (slow) to 2.4747 MHz (fast) over the thirty samples, and the trim search lands on codes 4 to 6 at fast, 14 to 16 at tt and 25 to 28 at slow, in two transients in 56 of the run's 64 searches, one in 2 and three in 6. While the ring runs, vneg sits at -0.84 to -0.87 V and never below -0.95 V, and the gate lines at -0.28 to -0.41 V (vgn) and -0.08 to -0.66 V (vgp) (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 11,139 um^2 with 1,089 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI.
 
 ## Ports
@@ -76,7 +74,7 @@ The same run shows the points that the table does not. The untrimmed frequency a
 | clk_out | output | vdd logic | gated clock, low during pd and until clk_ok |
 | clk_ok | output | vdd logic | high from the 16th ring cycle after pd release until pd |
 
-The datasheet (doc/datasheet.rst) describes operation, power-down and the trim procedure.
+The datasheet (doc/datasheet.rst) describes operation, power-down, the current after pd, the ratings that hold and the trim procedure.
 
 ## Getting started
 
@@ -105,14 +103,14 @@ The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, h
 | layout/ | Magic Tcl scripts that draw the trim DAC and the QFG ring from the kit's device generators, and the snapshot script of the layout plots |
 | rtl/ringclock_seq.sv | the wake-up sequencer |
 | bench/ | plain ngspice decks of the block benches, the whole-circuit testbench body, the sequencer's d_cosim wrapper, and the configuration of the crossing runs |
-| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts), the trim search, the command benches that signoff runs, and the settling and crossing runs |
-| tests/ | pytest tests of the measurements and the trim search; tests/cases/ holds synthetic waveforms written by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
+| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts, device stress), the trim search, the command benches that signoff runs, and the settling and crossing runs |
+| tests/ | pytest tests of the measurements, the stress measurement and the trim search; tests/cases/ holds synthetic waveforms written by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
 | signoff/ | the sign-off configurations (ringclock of kind models, trim_dac and qfg_ring of kind analog), the locked limits, and the pending list |
 | doc/ | datasheet, design notes (headroom, stress and design failures), layout notes, design review table, generated tables of the settling and crossing runs, and plots |
 
 ## Benches
 
-Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The search measures code 14, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own, and `make test` ends with a table of the transients and CPU minutes of each bench, read from those logs (ringclock/transients.py). Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
+Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step, stress) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The search measures code 14, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own, and `make test` ends with a table of the transients and CPU minutes of each bench, read from those logs (ringclock/transients.py). Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. pd_current asserts pd after clk_ok on a macro that has run and averages the supply current from 5 to 10 us after pd, and logs the current against time from pd on. The stress bench runs the macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, saves every node that a device of the macro touches (flattened from the netlist that signoff gives, in ringclock/stress.py), and prints the largest voltage between any two terminals of any device and the largest forward bias of any junction, with the device, terminals and time that set each, over the run and over each phase; its rows are the project's stress_max_v (at most 1.95 V) and junction_forward_v (at most 0.3 V) at every corner at -20 and 85 C. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
 
 The trim search reads clk_raw, which clk_out repeats cycle for cycle once clk_ok is high, and runs at ngspice's default charge tolerance. Every run that judges clk_out runs at chgtol=1e-16, because the clock gate's latch otherwise flips in the solver (see the design notes).
 
