@@ -22,26 +22,26 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-22 on commit 90480e7, `bash .ci/run` on a clean clone with an empty HOME, which took 1156 s on 8 cores and 134.6 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. A second clean-clone run on commit 6fcfbbc, which adds only the table of each bench's transients to the CI log, gave the same table in 1181 s and 136.9 core-minutes. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-23 on commit 223e6c5, `bash .ci/run` on a clean clone with an empty HOME, which took 1244 s on 8 cores and 150.1 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 | 6.1842 | % | slow temp=-20 vdd=1.3 | 0.017064 | 6.1842 | met on the schematic |
-| Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.118 | % | fast temp=27 vdd=1.6 sample 1 | 0.04131 | 1.118 | met on the schematic |
-| Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 4.4666 | uA | tt | 4.4666 | 4.4666 | met on the schematic |
-| Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 19.517 | nA | fast temp=85 vdd=1.9 | 0.62247 | 19.517 | met on the schematic |
-| Time from pd release to clk_ok, on transistors | at most 20 | 12.199 | us | slow temp=-20 | 8.2407 | 12.199 | met on the schematic |
-| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 6.2557 | % | slow temp=-20 | 1.0469 | 6.2557 | met on the schematic |
+| Output frequency error from 2.00 MHz with the code trimmed at 27 C and 1.6 V, over 1.3 to 1.9 V and -20 to 85 C, extracted core | at most 8 | 6.2153 | % | slow temp=-20 vdd=1.3 | 0.088634 | 6.2153 | met on the schematic |
+| Error from 2.00 MHz of the best trim code at 27 C and 1.6 V, every corner and mismatch sample, extracted core | at most 1.5 | 1.1244 | % | fast temp=27 vdd=1.6 sample 2 | 0.021996 | 1.1244 | met on the schematic |
+| Running supply current with the trimmed code, whole circuit on transistors, 1.6 V, 27 C | at most 6 | 4.6845 | uA | tt | 4.6845 | 4.6845 | met on the schematic |
+| Supply current with pd asserted, taken from a transient, 1.9 V, 85 C, on transistors | at most 100 | 16.295 | nA | fast temp=85 vdd=1.9 | 8.807 | 16.295 | met on the schematic |
+| Time from pd release to clk_ok, on transistors | at most 20 | 13.256 | us | slow temp=-20 | 9.2567 | 13.256 | met on the schematic |
+| Error from 2.00 MHz of the first gated clk_out period, trimmed code, on transistors | at most 8 | 6.3308 | % | slow temp=-20 | 1.3814 | 6.3308 | met on the schematic |
 | clk_out pulses narrower than 200 ns or of partial swing, from pd release to the end of the run | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
-| clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 48.844 | % | fast | 48.844 | 50.24 | met on the schematic |
-| Shortest time constant of the ten QFG starving gates, every corner and mismatch sample | at least 0.5 | 0.87118 | us | fast sample 2 | 0.87118 | 1.1368 | met on the schematic |
-| Longest time constant of the ten QFG starving gates, every corner and mismatch sample | at most 5 | 1.5532 | us | tt sample 4 | 1.1617 | 1.5532 | met on the schematic |
-| Whole circuit with its sequencer wakes and gives clk_out within the 8% band, trimmed code, typical corner | at least 1.84, at most 2.16 | 1.988 | MHz | tt | 1.988 | 1.988 | met on the schematic |
+| clk_out duty cycle into one sky130_fd_sc_hd__buf_1 plus 50 fF, extracted core | at least 40, at most 60 | 51.81 | % | slow | 49.012 | 51.81 | met on the schematic |
+| Shortest time constant of the ten QFG starving gates, every corner and mismatch sample | at least 0.5 | 0.94754 | us | fast sample 8 | 0.94754 | 1.1924 | met on the schematic |
+| Longest time constant of the ten QFG starving gates, every corner and mismatch sample | at most 5 | 1.6808 | us | slow sample 6 | 1.2403 | 1.6808 | met on the schematic |
+| Whole circuit with its sequencer wakes and gives clk_out within the 8% band, trimmed code, typical corner | at least 1.84, at most 2.16 | 2.0185 | MHz | tt | 2.0185 | 2.0185 | met on the schematic |
 | Ring cycles counted before clk_ok rises, whole circuit with its sequencer | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| Phase margin of the V-to-I converter loop | at least 45 | 48.68 | deg | fast | 48.68 | 73.556 | met on the schematic |
-| Phase margin of the ring rail regulator loop, at its lightest and heaviest ring load, with hold low and high | at least 45 | 64.169 | deg | fast | 64.169 | 77.359 | met on the schematic |
-| V-to-I current within 1% of its final value after pd release, from an all-zero state | at most 5 | 8.6591 | us | tt | 4.7584 | 8.6591 | missed on the schematic |
-| Current left in the start-up branch once the V-to-I converter is biased | at most 5 | 0.014855 | nA | fast | 0.00073591 | 0.014855 | met on the schematic |
+| Phase margin of the V-to-I converter loop | at least 45 | 48.546 | deg | fast | 48.546 | 73.596 | met on the schematic |
+| Phase margin of the ring rail regulator loop, at its lightest and heaviest ring load, with hold low and high | at least 45 | 50.224 | deg | tt | 50.224 | 72.694 | met on the schematic |
+| V-to-I current within 1% of its final value after pd release, from an all-zero state | at most 5 | 7.7012 | us | slow | 4.2346 | 7.7012 | missed on the schematic |
+| Current left in the start-up branch once the V-to-I converter is biased | at most 5 | 0.002551 | nA | fast | 7.274e-07 | 0.002551 | met on the schematic |
 | Verilog-A model frequency against the transistor circuit, same corner | at most 2 |  | % |  |  |  | not measured |
 | Self-checking sequencer bench around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -51,16 +51,18 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 | Worst hold slack of the routed sequencer at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
 | On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
 | Period jitter, rms, an estimate from .noise | at most 0.3 |  | % |  |  |  | not measured (stretch) |
-| Mismatch sigma over mean of the untrimmed frequency at code 14, 27 C and 1.6 V | at most 0.02 | 0.012083 |  | fast temp=27 vdd=1.6, sigma/mean of 10 samples | 0.01183 | 0.012083 | met on the schematic |
-| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 | 0.56326 | ns | fast temp=-20 | 0.56326 | 19609 | met on the schematic |
-| Time from the end of a 40 ns pd pulse in a clk_out high phase to clk_ok, on transistors | at most 20 | 10.983 | us | tt temp=-20 | 8.7208 | 10.983 | met on the schematic |
-| Worst clk_out period error from 2.00 MHz while vdd steps by 0.3 V in 1 us across 1.3 to 1.9 V and back, trimmed code | at most 8 | 12.179 | % | slow | 5.1994 | 12.179 | missed on the schematic |
+| Mismatch sigma over mean of the untrimmed frequency at code 14, 27 C and 1.6 V | at most 0.02 | 0.0085518 |  | slow temp=27 vdd=1.6, sigma/mean of 10 samples | 0.0081851 | 0.0085518 | met on the schematic |
+| Time by which clk_ok falls ahead of the first clk_out edge after pd is asserted, in a high and a low clk_out phase | at least 0 | 13.159 | ns | fast temp=-20 | 13.159 | 18207 | met on the schematic |
+| Time from the end of a 40 ns pd pulse in a clk_out high phase to clk_ok, on transistors | at most 20 | 10.812 | us | fast temp=-20 | 8.6722 | 10.812 | met on the schematic |
+| Worst clk_out period error from 2.00 MHz while vdd steps by 0.3 V in 1 us across 1.3 to 1.9 V and back, trimmed code | at most 8 | 12.436 | % | slow | 6.4953 | 12.436 | missed on the schematic |
+| Largest voltage between any two terminals of any device (and a deep n-well's ring), from power-down through two wake-ups and two pds | at most 1.95 | 2.2582 | V | fast temp=-20 | 1.5714 | 2.2582 | missed on the schematic |
+| Largest forward bias of any junction (source or drain to body, n-well or deep n-well to substrate, p-well to deep n-well), through the same run | at most 0.3 | 0.8942 | V | slow temp=-20 | 0.68083 | 0.8942 | missed on the schematic |
 | clk_out runts while vdd steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Falls of clk_ok while vdd steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-Two rows miss, each after three recorded attempts. The V-to-I converter settles within 1% in 8.66 us at code 31 and tt against 5 us, and clk_out periods reach 12.2% off (495 to 569 ns) at slow while vdd steps, against 8%, where the converter's reference drop and the rail each cost about half. The design notes give both accounts.
+Four rows miss, each after three or more recorded attempts. The V-to-I converter settles within 1% in 7.70 us at code 31 and slow against 5 us. clk_out periods reach 12.4% off at slow while vdd steps, against 8%, where the converter's reference drop and the rail each cost about half. At fast the kit's isolation cells see 2.26 V for a few nanoseconds as pd is asserted, against 1.95 V, and junctions are forward-biased by up to 0.89 V while the charge pump starts (its flying nodes) and 0.35 to 0.65 V while the QFG gate lines settle, against 0.3 V. The design notes give each account.
 
-The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.5755 MHz (slow) to 2.4747 MHz (fast) over the thirty samples, and the trim search lands on codes 4 to 6 at fast, 14 to 16 at tt and 25 to 28 at slow, in two transients in 56 of the run's 64 searches, one in 2 and three in 6. While the ring runs, vneg sits at -0.84 to -0.87 V and never below -0.95 V, and the gate lines at -0.28 to -0.41 V (vgn) and -0.08 to -0.66 V (vgp) (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 11,139 um^2 with 1,089 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI.
+The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.5755 MHz (slow) to 2.4109 MHz (fast) over the thirty samples, and the trim search lands on codes 5 and 6 at fast, 15 to 17 at tt and 25 to 28 at slow, in two transients in 23 of the trim bench's 30 searches and three in 7. While the ring runs, vneg sits at -0.84 to -0.87 V and never below -0.91 V, and the gate lines at -0.28 to -0.41 V (vgn) and -0.08 to -0.66 V (vgp) (qfg_tau). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 11,139 um^2 with 1,091 fF (signoff's area_um2 and wiring_fF). The stress bench's table by phase, and the current against time after pd, are in the design notes and the datasheet. The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI, last run before this change to the converter.
 
 ## Ports
 
@@ -93,7 +95,7 @@ Runs too long for CI are make targets whose results are committed in doc/: `make
 
 ![Wake-up at typical](doc/wakeup_tt.png)
 
-The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, here from commit c3689b5, whose run ends 6.3 us after clk_ok, with the trim DAC and the QFG ring extracted and the other blocks on their schematic. It shows pd, clk_ok and clk_out from power-down to the running clock (code 15, 1.9880 MHz, clk_ok 9.30 us after pd release, 4.467 uA running).
+The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, here from commit 223e6c5, whose run ends 6.3 us after clk_ok, with the trim DAC and the QFG ring extracted and the other blocks on their schematic. It shows pd, clk_ok and clk_out from power-down to the running clock (code 16, 2.0185 MHz, clk_ok 10.67 us after pd release, 4.685 uA running).
 
 ## Contents
 
