@@ -323,3 +323,15 @@ Power-down current after a run (design review, R23)
 Rail loop with hold high (design review, R24)
    With hold shorting the lower tail unit, the tail doubled and the loop crossed over at 4.1 MHz with the heaviest load, 44.3 degrees at tt. hold now puts R_u / 2 across that unit, a tail of 1.5 times its running current: hold high gives 52.5 (tt), 52.5 (fast) and 59.4 (slow) degrees at 3 uA before the mirror capacitor and 50.2, 50.3 and 56.2 with it, and the wake-up still meets its row (wake_time at most 13.3 us).
 
+
+Model stopped the ring at pd at once
+   The first model held clk_raw low within a nanosecond of pd, and the sequencer bench failed its case of pd in a clk_out high phase: clk_out fell before clk_ok. In the macro the analog blocks take pd through a 15 ns filter (R_u / 8 into 0.3 pF), and clk_ok falls from pd itself within 2 ns, so the ring's last edge comes after clk_ok. The model now takes pd through the same 15 ns lag (t_pd) before it stops the ring, and the case passes.
+
+Bench stimulus raced the end of a clk_out pulse
+   The sequencer bench's stimulus first asserted pd on the first 10 MHz tick at which it saw clk_out high once the clock had run four cycles. In one run that tick came at the end of a high phase, and pd rose together with clk_raw's fall, so the case did not test a pulse cut by pd. The stimulus now waits for a clk_out rise and asserts pd on the next tick, 0 to 100 ns into a 250 ns high phase.
+
+Two cosimulated libraries in one circuit
+   With the sequencer's Verilated library and a second d_cosim instance for the bench's pd stimulus (Verilator or Icarus), ngspice 45 stopped with a segmentation fault at its first time step; either instance alone ran. The sequencer bench therefore builds one library (bench/seq_bench.sv) that holds the sequencer's own wrapper, unchanged, and the stimulus, and the sequencer still runs as its Verilated RTL.
+
+Ring held in its dead zone after release
+   The model bench's ring runs showed that the five stages can rest in a symmetric state after pd release, with every stage node near 0.45 V and both switches of each stage barely on, until leakage tips one stage over. In the whole circuit at tt the ring sat there for about 1.4 us before its first edge. A ring bench that released hold at a fixed time, before the ring had started, left the pfet starving gates off for good, because the preset opened with the gates at their rest level. The model bench now releases hold at the 4th clk_raw edge, as the sequencer does, and fails if the ring has not started. In every whole-circuit run of the benches the ring started, and the stall is part of the wake-up that the wakeup bench judges and of the model's t_bias.

@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import measure, stress, trim
-from .simulate import TESTBENCH, Setup, SimulationError
+from .simulate import GATE_SEQUENCER, TESTBENCH, Setup, SimulationError
 from .waveform import WaveformError
 
 TRIM_VDD = 1.6
@@ -27,6 +27,10 @@ PD_LEAD = 2e-6
 PD_WAIT = 5e-6
 PD_WINDOW = 5e-6
 PD_PROFILE = ((0, 0.3e-6), (0.3e-6, 1e-6), (1e-6, 2e-6), (2e-6, 5e-6), (5e-6, 10e-6))
+
+# Every DAC unit is off in pd whatever the code, and code 31 left 0.8 to 0.9 nA more than code 0 at each corner in
+# the CI run of 223e6c5 (16.3 against 15.4 nA at fast), so the bench runs code 31 alone
+PD_CODE = 31
 
 # Stress run: a wake-up, pd held STRESS_OFF, a second wake-up, then pd for good, and STRESS_TAIL of it
 STRESS_OFF = 6e-6
@@ -181,8 +185,26 @@ def whole_periods(wave, vdd):
     return edges[0], edges[-1]
 
 
+def on_transistors(bench):
+    """Logs that the bench's own runs take the routed sequencer on transistors; fails where it is missing."""
+    if not GATE_SEQUENCER.is_file():
+        raise SimulationError(f"{GATE_SEQUENCER} is missing; run make seq-netlist first")
+    source = next((line for line in GATE_SEQUENCER.read_text().splitlines() if line.startswith("* Generated")), "")
+    say(f"{bench}: the sequencer runs on sky130_fd_sc_hd transistors behind its header, with its wire loads, "
+        f"from {GATE_SEQUENCER.relative_to(GATE_SEQUENCER.parent.parent.parent)} ({source.removeprefix('* ').rstrip('.')})")
+    return GATE_SEQUENCER
+
+
 def bench_current(setup):
-    wave, vdd, code = wake_run(setup, probes=FREQUENCY_PROBES)
+    """Running supply current after clk_ok, with the sequencer on transistors.
+
+    The trim search reads only clk_raw, which the sequencer does not load, so it keeps the sequencer's RTL through
+    d_cosim; the judged run takes the gate-level sequencer.
+    """
+    sequencer = on_transistors("current")
+    wave, vdd, code = wake_run(setup, probes=FREQUENCY_PROBES + ("xdut.clk_raw", "xdut.rst_n"), gate_sequencer=sequencer)
+    counted = measure.counted_cycles(wave.time, wave["xdut.clk_raw"], wave["xdut.rst_n"], wave["clk_ok"], vdd / 2)
+    say(f"current: the sequencer on transistors counted {counted} ring cycles from reset release to clk_ok")
     start, stop = whole_periods(wave, vdd)
     figure("i_run_ua", -measure.average(wave.time, wave["i(vdd)"], start, stop) * 1e6)
     figure("trim_code", code)
@@ -199,30 +221,32 @@ def bench_pd_current(setup):
     """Supply current in power-down on a macro that has run: pd is asserted after clk_ok and held.
 
     The current is averaged from PD_WAIT after pd over PD_WINDOW, once the rail, the bias lines and the negative
-    rail have discharged; the log gives the current against time from pd on.
+    rail have discharged; the log gives the current against time from pd on. The sequencer runs on transistors
+    behind its header, so its cells' leakage is part of the current.
     """
+    sequencer = on_transistors("pd_current")
     vdd, temp = point()
-    for code in (0, 31):
-        wave = setup.run(f"pd_code{code}", vdd, temp, code, BOUND_STOP + PD_WAIT + PD_WINDOW, pd_events=1,
-                         t_pulse=PD_HELD, probes=("pd", "clk_ok"), gate=False,
-                         after_ok=PD_LEAD + PD_WAIT + PD_WINDOW)
-        half = vdd / 2
-        release = measure.release_time(wave.time, wave["pd"], half)
-        asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
-        if len(asserted) == 0:
-            raise measure.MeasureError("pd is never asserted after clk_ok")
-        start, stop = asserted[0] + PD_WAIT, asserted[0] + PD_WAIT + PD_WINDOW
-        if wave.time[-1] < stop * (1 - 1e-6):
-            raise measure.MeasureError(f"the run ends at {wave.time[-1] * 1e6:.3f} us, before the window ends at "
-                                       f"{stop * 1e6:.3f} us")
-        supply = -wave["i(vdd)"]
-        profile = [(a, b, measure.average(wave.time, supply, asserted[0] + a, asserted[0] + b)) for a, b in PD_PROFILE]
-        say(f"pd current at code {code} after pd at {asserted[0] * 1e6:.3f} us: " + ", ".join(
-            f"{current * 1e9:.2f} nA from {a * 1e6:g} to {b * 1e6:g} us" for a, b, current in profile))
-        current = measure.average(wave.time, supply, start, stop)
-        say(f"pd current at code {code}: {current * 1e9:.3f} nA, averaged from {PD_WAIT * 1e6:g} to "
-            f"{(PD_WAIT + PD_WINDOW) * 1e6:g} us after pd")
-        figure("i_pd_na", current * 1e9)
+    code = PD_CODE
+    wave = setup.run(f"pd_code{code}", vdd, temp, code, BOUND_STOP + PD_WAIT + PD_WINDOW, pd_events=1,
+                     t_pulse=PD_HELD, probes=("pd", "clk_ok"), gate=False,
+                     after_ok=PD_LEAD + PD_WAIT + PD_WINDOW, gate_sequencer=sequencer)
+    half = vdd / 2
+    release = measure.release_time(wave.time, wave["pd"], half)
+    asserted = measure.crossings(wave.time, wave["pd"], half, +1, start=release)
+    if len(asserted) == 0:
+        raise measure.MeasureError("pd is never asserted after clk_ok")
+    start, stop = asserted[0] + PD_WAIT, asserted[0] + PD_WAIT + PD_WINDOW
+    if wave.time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the run ends at {wave.time[-1] * 1e6:.3f} us, before the window ends at "
+                                   f"{stop * 1e6:.3f} us")
+    supply = -wave["i(vdd)"]
+    profile = [(a, b, measure.average(wave.time, supply, asserted[0] + a, asserted[0] + b)) for a, b in PD_PROFILE]
+    say(f"pd current at code {code} after pd at {asserted[0] * 1e6:.3f} us: " + ", ".join(
+        f"{current * 1e9:.2f} nA from {a * 1e6:g} to {b * 1e6:g} us" for a, b, current in profile))
+    current = measure.average(wave.time, supply, start, stop)
+    say(f"pd current at code {code}: {current * 1e9:.3f} nA, averaged from {PD_WAIT * 1e6:g} to "
+        f"{(PD_WAIT + PD_WINDOW) * 1e6:g} us after pd")
+    figure("i_pd_na", current * 1e9)
 
 
 def bench_stress(setup):

@@ -6,6 +6,7 @@ import resource
 import subprocess
 from pathlib import Path
 
+from .gate_netlist import cells_used
 from .waveform import read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,7 @@ DRAWN = ("trim_dac", "qfg_ring")
 EXTRACTED = ROOT / "build" / "extracted"
 MERGED = ROOT / "build" / "merged"
 COSIM = ROOT / "build" / "cosim" / "seq_cosim.so"
+GATE_SEQUENCER = ROOT / "build" / "gates" / "ringclock_seq.spice"
 
 
 class SimulationError(RuntimeError):
@@ -123,14 +125,13 @@ class Setup:
         """The netlist texts that define the macro as every run simulates it: the blocks and the top level."""
         return [included(self.netlist), self.top()]
 
-    def bench_cells(self):
-        """Kit cells that the testbench drives and loads with, where the netlist does not already define them."""
-        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text(errors="replace")))
-        defined = {name.lower() for name in defined}
+    def kit_cells(self, cells, skip=()):
+        """Subcircuits of the kit cells named, but for those that the netlist already defines or skip names."""
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text(errors="replace"))}
         library = (KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").read_text()
         text = []
-        for cell in BENCH_CELLS:
-            if cell in defined:
+        for cell in dict.fromkeys(cells):
+            if cell.lower() in defined or cell in skip:
                 continue
             found = re.search(rf"(?ims)^\.subckt {cell} .*?^\.ends\b", library)
             if not found:
@@ -138,8 +139,16 @@ class Setup:
             text.append(found.group(0))
         return "\n".join(text) + "\n"
 
+    def bench_cells(self):
+        """Kit cells that the testbench drives and loads with."""
+        return self.kit_cells(BENCH_CELLS)
+
+    def sequencer_cells(self, sequencer):
+        """Kit cells of a gate-level sequencer, but for those that the testbench brings."""
+        return self.kit_cells(cells_used(sequencer), skip=BENCH_CELLS)
+
     def run(self, label, vdd, temp, code, stop, pd_after=0, pd_events=0, steps=None, probes=PROBES, currents=("vdd",),
-            step="10n", gate=True, after_ok=None, t_pulse=40e-9, raw=False):
+            step="10n", gate=True, after_ok=None, t_pulse=40e-9, raw=False, gate_sequencer=None):
         """One transient of the whole macro from an operating point in power-down; returns its waveforms.
 
         With after_ok set, the run ends that long after clk_ok first rises, and stop only bounds a run whose
@@ -151,16 +160,26 @@ class Setup:
         flips in a step that follows a failed Newton iteration, and the flip moves less charge than the default
         tolerance lets the step control see. A run that reads only clk_raw keeps the default and takes about half
         the time.
+
+        With gate_sequencer set to a converted gate-level netlist (GATE_SEQUENCER, from make seq-netlist), the
+        sequencer runs on the kit cells' transistors with its wire loads in place of its RTL through d_cosim.
         """
-        if not COSIM.is_file():
+        if gate_sequencer is None and not COSIM.is_file():
             raise SimulationError(f"{COSIM} is missing; run make cosim first")
+        if gate_sequencer is not None and not Path(gate_sequencer).is_file():
+            raise SimulationError(f"{gate_sequencer} is missing; run make seq-netlist first")
         self.runs += 1
         stem = f"{self.runs:02d}_{label}"
         (self.folder / f"{stem}.header.spice").write_text(self.header_at(vdd, temp))
         (self.folder / "ringclock_top.spice").write_text(self.top())
-        sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+        if gate_sequencer is None:
+            sequencer_file = "seq_cosim.spice"
+            sequencer = (ROOT / "bench" / "seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+        else:
+            sequencer_file = "seq_gates.spice"
+            sequencer = Path(gate_sequencer).read_text() + self.sequencer_cells(Path(gate_sequencer).read_text())
         sequencer += self.bench_cells()
-        (self.folder / "seq_cosim.spice").write_text(sequencer)
+        (self.folder / sequencer_file).write_text(sequencer)
         vectors = [f"v({name})" for name in probes] + [f"i({name})" for name in currents]
         saves = [".save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
         t_step, levels = steps if steps else (1.0, (vdd,) * 4)
@@ -173,7 +192,7 @@ class Setup:
             f'.include "{stem}.header.spice"',
             f'.include "{self.netlist}"',
             '.include "ringclock_top.spice"',
-            '.include "seq_cosim.spice"',
+            f'.include "{sequencer_file}"',
             " ".join([".param"] + [f"{name}={value}" for name, value in parameters.items()]),
             f'.include "{TESTBENCH}"',
             *saves,

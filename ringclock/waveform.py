@@ -68,8 +68,12 @@ def read_wrdata(path):
     return Waveforms(table[:, 0], {name: table[:, column] for column, name in enumerate(names) if column})
 
 
-def read_raw(path):
-    """Read a real binary raw file that ngspice's write made (filetype=binary); vectors keep ngspice's names."""
+def read_raw(path, axis="time"):
+    """Read a real binary raw file that ngspice's write made (filetype=binary); vectors keep ngspice's names.
+
+    axis names the first vector, the transient's time or a small-signal run's frequency, which becomes the time of the
+    Waveforms returned.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -92,8 +96,8 @@ def read_raw(path):
         count, points = int(fields["no. variables"]), int(fields["no. points"])
     except (KeyError, ValueError):
         raise WaveformError(f"{path}: the header gives no number of variables or points") from None
-    if len(names) != count or not names or names[0].lower() != "time":
-        raise WaveformError(f"{path}: {len(names)} variable names against {count}, starting with time")
+    if len(names) != count or not names or names[0].lower() != axis:
+        raise WaveformError(f"{path}: {len(names)} variable names against {count}, starting with {axis}")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != 8 * count * points:
         raise WaveformError(f"{path}: {len(body)} bytes of data against {8 * count * points}")
