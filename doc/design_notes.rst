@@ -105,6 +105,51 @@ The first cut's converter (R20) and QFG feed (R21) no longer appear. What is lef
 
 Both figures therefore stay in signoff/pending (design failures below). In every phase but these, every device stays within 1.95 V and every junction within 0.3 V at every corner and temperature.
 
+Sequencer, model and jitter
+---------------------------
+
+The sequencer bench's cases were run once on the whole macro on transistors with `make seq-macro` (ringclock/seq_macro.py) on the working tree of commit 89e9add: the trim search at 27 C and 1.6 V, then the bench's own stimulus and sequencer library driving the macro, whose sequencer instance is wired out to that library, at the corner's supply and temperature. The checks are those of the sequencer bench (ringclock/seq_check.py), and none failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Releases (us)
+     - pd asserted (us)
+     - hold, clk_ok, clk_en
+     - clk_out pulses
+     - CPU (s)
+   * - tt, 1.6 V, 27 C
+     - 16
+     - 0.95, 9.05, 23.05
+     - 7.05 (mid-count), 21.05 (high phase)
+     - 4th cycle, 16th, 16th's low phase
+     - 0, 4, 45
+     - 281
+   * - slow, 1.3 V, -20 C
+     - 27
+     - 0.95, 11.45, 26.85
+     - 9.46 (mid-count), 24.86 (high phase)
+     - 4th cycle, 16th, 16th's low phase
+     - 0, 4, 32
+     - 326
+   * - fast, 1.9 V, 85 C
+     - 5
+     - 0.95, 8.25, 21.55
+     - 6.25 (mid-count), 19.55 (high phase)
+     - 4th cycle, 16th, 16th's low phase
+     - 0, 4, 47
+     - 323
+
+With the routed sequencer on transistors the running current at tt rises by about 0.3 uA, near the 0.4 uA that the review estimated (R13), and the power-down current does not change within a few picoamperes, because the header cuts the sequencer's supply. The transistor sequencer makes each whole-circuit transient about four to five times slower (its 43 cells double the macro's transistor count, and each time step costs three to five times more), so only the runs that judge the supply current take it, and pd_current runs code 31 alone.
+
+The sequencer's reset release is not synchronised to the ring clock. The reset ramp releases rst_n 0.3 to 1.7 us after pd falls, before the ring's first edge, so the flow bounds its recovery at 100 ns and does not time its removal. A ring edge on the release could put the count off by one; none of the benches' runs showed it, and function_corners counts exactly 16 cycles at every corner.
+
+The model bench judges the model at code 16, where only bit 4 is on, after fitting the DAC at codes 0 and 15. Bit 4's weight is therefore a design value in the model that only the judged figure tests. The planted fault that gives bit 4 nine finger pairs instead of eight, in schematic and layout alike, reads 3.71% at tt against 2% (`signoff sim signoff/ringclock.toml model --corner tt` on a patched copy).
+
+The jitter estimate holds two copies of ring stage 1 at the levels that its own transient of the running ring gives at each edge (input, both starving gates, with the presets closed onto those levels) and takes the noise current of the charging path (the switch and its starving fingers) into the output, held at the trip point, from .noise. Each edge's timing variance is that charge noise integrated over the edge time C dV / I, with C and I read from the transient, plus kT/C over the slew, and a period has ten independent edges. The bias current's noise over one period is added in power. An earlier estimate divided the noise voltage of a ring broken open, which rested in its switches' dead zone at 54 nA, by an assumed slew, and gave 12 to 448 ps an edge; the present one gives 34 to 176 ps. The QFG gates' own kT/C noise is not in the bench; a hand estimate from the held operating point (gm over I of 22 and 11.5 /V, gate nodes near 250 and 210 fF) puts it near 0.09% at tt.
+
 Design failures
 ---------------
 

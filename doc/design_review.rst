@@ -92,8 +92,8 @@ The first cut showed that pfet_01v8 pseudo-resistors can't be biased from ground
    * - R13
      - The sequencer runs through d_cosim in every whole-circuit bench, so its own current and its header leakage never reach vdd. A macro at 5.8 uA plus the sequencer's 0.4 uA passes run_current at 6.2 uA.
      - serious
-     - current and pd_current are to run the routed sequencer's netlist on kit cell transistors behind the real header switch.
-     - not built yet: sequencer_on_transistors stands in signoff/pending
+     - current and pd_current run the routed sequencer's gate-level netlist (make flow, then make seq-netlist) on kit cell transistors with one wiring capacitor a net from the flow's SPEF, on vseq behind the real header switch. The other whole-circuit benches keep d_cosim.
+     - current (run_current) at tt and pd_current at every corner, whose logs name the netlist that they simulate
    * - R14
      - The I_r feed from the vdd domain into the vneg domain puts 2.3 to 2.65 V across its pfet at ff and 1.9 V, running and in power-down, against the 1.95 V that the kit models.
      - serious
@@ -160,7 +160,7 @@ The drawn core was read as netlists and run outside CI, whole circuit with inter
      - pd_current was taken from an operating point in power-down; after a run at fast the supply current after pd was 330 nA in the first 0.3 us and 23 nA at 13 to 18 us, against 8.7 nA, because vring discharged through the divider and the level shifter's latch stayed in its run state.
      - minor
      - XMR pulls vring down in pd, the level shifter's latch is set in pd (nb low, na high, which also keeps its output stage from leaking), and pd_current asserts pd after clk_ok and averages from 5 us to 10 us after pd, with the current against time after pd in the bench's log and the datasheet.
-     - pd_current at every corner, codes 0 and 31
+     - pd_current at every corner, code 31 (code 0 gave 0.8 to 0.9 nA less at each corner in the CI run of 223e6c5)
    * - R24
      - With hold high and the heaviest ring load the rail loop had 44.3 degrees at tt, 45.2 at fast and 50.0 at slow.
      - minor

@@ -80,7 +80,7 @@ The datasheet (doc/datasheet.rst) describes operation, power-down, the current a
 
 ## Getting started
 
-The project needs the tools of this machine's image: ngspice 45 with its d_cosim code model and `ngspice vlnggen`, Verilator, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off and a tool that the project needs: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. The Python packages (numpy, matplotlib, pytest) are installed by the make targets from requirements.txt.
+The project needs the tools of this machine's image: ngspice 45 with its d_cosim code model and `ngspice vlnggen`, Verilator, OpenVAF, Icarus Verilog, Yosys (with read_slang built in), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT (sky130A with sky130_fd_pr and sky130_fd_sc_hd), Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off and a tool that the project needs: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. The Python packages (numpy, matplotlib, pytest) are installed by the make targets from requirements.txt.
 
 Two commands do all the set-up and the work on a fresh machine:
 
@@ -89,9 +89,9 @@ make         # wake-up simulation at typical: prints frequency, wake-up time and
 make test    # the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make` installs the Python packages, builds the sequencer's cosimulation library from rtl/ringclock_seq.sv, draws and extracts the trim DAC and the QFG ring, runs a trim search at tt, 1.6 V and 27 C and then one whole-circuit transient from pd release at the trimmed code, and prints what it measured. `make test` is what CI runs (.ci/run). To run one bench at one corner while working, use `signoff sim signoff/ringclock.toml BENCH --corner tt`.
+`make` installs the Python packages, builds the sequencer's cosimulation library from rtl/ringclock_seq.sv, draws and extracts the trim DAC and the QFG ring, runs a trim search at tt, 1.6 V and 27 C and then one whole-circuit transient from pd release at the trimmed code, and prints what it measured. `make test` first builds everything that the tests and the sign-off read (`make build`: the cosimulation libraries, the extracted core, the Verilog-A model with OpenVAF, the sequencer's flow and its transistor-level netlist) and is what CI runs (.ci/run). To run one bench at one corner while working, use `signoff sim signoff/ringclock.toml BENCH --corner tt`.
 
-Runs too long for CI are make targets whose results are committed in doc/: `make settle` (a long wake-up at each corner and crossing, doc/settling.rst) and `make crossings` (each block bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst).
+Runs too long for CI are make targets whose results are committed in doc/: `make settle` (a long wake-up at each corner and crossing, doc/settling.rst), `make crossings` (each block bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst), `make curves` (frequency against supply, temperature and code at each corner, doc/curves.csv and two plots), `make model-plots` (the model's frequency against temperature with transistor points) and `make seq-macro` (the sequencer bench's cases on the whole macro on transistors, whose results are in the design notes). `make plots` remakes every plot of the datasheet.
 
 ![Wake-up at typical](doc/wakeup_tt.png)
 
@@ -104,11 +104,13 @@ The plot is written by `make plots` (ringclock/main.py) at tt, 1.6 V and 27 C, h
 | circuit/ | one SPICE subcircuit a block (vtoi, trim_dac, rail_reg, qfg_ring, qfg_bias, level_shifter, clock_gate) and circuit/ringclock.spice, which wires them |
 | layout/ | Magic Tcl scripts that draw the trim DAC and the QFG ring from the kit's device generators, and the snapshot script of the layout plots |
 | rtl/ringclock_seq.sv | the wake-up sequencer |
-| bench/ | plain ngspice decks of the block benches, the whole-circuit testbench body, the sequencer's d_cosim wrapper, and the configuration of the crossing runs |
-| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts, device stress), the trim search, the command benches that signoff runs, and the settling and crossing runs |
-| tests/ | pytest tests of the measurements, the stress measurement and the trim search; tests/cases/ holds synthetic waveforms written by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
+| model/ringclock.va | the Verilog-A model of the ring, its bias and the level shifter, for OpenVAF |
+| flow/ | the sequencer's stock sky130hd flow: its script, configuration, constraints and timing script |
+| bench/ | plain ngspice decks of the block benches and the sequencer bench, the whole-circuit testbench body, the model fit's decks, the jitter decks, the sequencer's d_cosim wrapper, the sequencer bench's stimulus, the Icarus reset testbench, and the configuration of the crossing runs |
+| ringclock/ | Python measurements (frequency, period, duty cycle, wake-up time, first gated period, runts, device stress, the sequencer bench's checks), the trim search, the command benches that signoff runs (whole circuit, model fit, jitter, reset test, flow), the conversion of the routed sequencer to SPICE, and the runs outside CI |
+| tests/ | pytest tests of the measurements, the stress measurement, the trim search, the sequencer bench's checks, the model fit, the jitter arithmetic, the gate-level conversion and the readings of the flow and reset test; tests/cases/ holds the inputs that the project writes for them (synthetic waveforms written by tests/cases/make_cases.py, small reports and netlists); tests/faults/ holds the planted faults |
 | signoff/ | the sign-off configurations (ringclock of kind models, trim_dac and qfg_ring of kind analog), the locked limits, and the pending list |
-| doc/ | datasheet, design notes (headroom, stress and design failures), layout notes, design review table, generated tables of the settling and crossing runs, and plots |
+| doc/ | datasheet, the model's guide, design notes (headroom, stress, the sequencer and design failures), layout notes, design review table, generated tables of the settling, crossing and frequency runs, and plots |
 
 ## Benches
 
@@ -116,4 +118,6 @@ Every row of the specification has a bench. The whole-circuit benches (trim, fre
 
 The trim search reads clk_raw, which clk_out repeats cycle for cycle once clk_ok is high, and runs at ngspice's default charge tolerance. Every run that judges clk_out runs at chgtol=1e-16, because the clock gate's latch otherwise flips in the solver (see the design notes).
 
-The sequencer runs in every whole-circuit bench as its Verilated RTL through d_cosim, and its outputs reach the analog through kit cells on its switched rail. Its own flip-flops are not on transistors yet, so the current figures leave out their share.
+The current and pd_current benches run the routed sequencer on the kit cells' transistors, from build/gates/ringclock_seq.spice (`make seq-netlist`, written from the flow's netlist and SPEF), on the switched rail vseq behind the header, with one wiring capacitor a net. Every other whole-circuit bench runs the sequencer's RTL through d_cosim, and its outputs reach the analog through kit cells on vseq; the trim search of the current bench reads only clk_raw and keeps d_cosim too. The stress bench therefore judges every device of the macro but the sequencer's own cells. pd_current runs code 31 alone: every DAC unit is off in pd whatever the code, and code 0 left 0.8 to 0.9 nA less than code 31 at each corner in the CI run of 223e6c5.
+
+The model bench (ringclock/model_fit.py) runs the V-to-I converter, the trim DAC and the ring rail at codes 0 and 15 and at a second supply and temperature, and the ring with its bias, rail and level shifter at three bias currents and a second temperature, fits the Verilog-A model's parameters at the corner, runs the model through OSDI, and prints model_error_pct: the difference between the model's and the whole circuit's clk_raw frequency at code 16 (bit 4 alone, which the fit never turns on), from its own whole-circuit run. The sequencer bench (bench/seq.sp, checked by ringclock/seq_check.py) runs the model, the transistor clock gate and the sequencer's RTL with a pd stimulus in one d_cosim library, through a pd release, pd mid-count, a release, pd in a clk_out high phase and a last release, and prints its failures. seq_reset compiles an Icarus testbench (bench/seq_reset_tb.sv) that starts every input unknown and counts unknown outputs after reset. flow runs flow/run.sh, which takes rtl/ringclock_seq.sv through the stock sky130hd flow with repair at the ss_n40C_1v28 and ff_n40C_1v95 corners, and times the routed design in one OpenROAD session per corner with a 5% derate; it prints the router's DRC count, the antenna violations, the worst setup and hold slack (each corner's in the log) and the derate read back from the applied constraints. jitter estimates the period jitter from .noise (ringclock/jitter.py): the bias current's noise over one period, and each edge's charge noise from copies of a ring stage held at the levels that its own transient of the running ring gives.
