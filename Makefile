@@ -63,6 +63,8 @@ signoff: build
 	done; \
 	echo "== whole-circuit transients of each ringclock bench, from the benches' own logs"; \
 	$(PYTHON) -m ringclock.transients build/signoff/ringclock/spec || status=1; \
+	echo "== sequencer timing at the slow and fast Liberty corners, from the flow bench's own log"; \
+	grep -h "^flow: \(slow\|fast\) " build/signoff/ringclock/spec/flow/*/command.log || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -62,12 +62,183 @@ When pd falls, the V-to-I converter and the rail regulator start, and the sequen
 
 Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight from pd, ahead of the shortened clk_out edge, and stays low until the sequencer has counted 16 cycles after the next release, so logic that trusts only clk_ok never sees the short pulse as a clock. A pd pulse of any width from 20 ns up restarts the macro as from a full power-down, and clk_ok rises again about 11 us after pd falls at the slow corner. Time the assertion to a low phase of clk_out where the receiving logic needs whole pulses.
 
-Power-down
-----------
+Electrical characteristics
+--------------------------
+
+Every figure below is the worst over the tt (tt, 1.6 V, 27 C), slow (ss, 1.3 V, -20 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low) corners, and over the supply and temperature points that its row names, from `signoff run signoff/ringclock.toml` in the CI run of commit 29bddac (1504 s, 146.8 core-minutes). "Transistors" means the whole circuit on transistors with the trim DAC and the QFG ring simulated from their extracted layout and the other blocks from their schematic. Rows marked project are the project's own, beyond the specification. The four rows marked missed stand in signoff/pending with their recorded attempts, and the design notes give their account.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - Frequency error from 2.00 MHz after trim
+     - 1.3 to 1.9 V, -20 to 85 C
+     - at most 8%
+     - 6.22%
+     - slow, -20 C, 1.3 V
+     - transistors, core extracted
+   * - Trim reach: best code's error at 27 C, 1.6 V
+     - 10 mismatch samples a corner
+     - at most 1.5%
+     - 1.12%
+     - fast, sample 2
+     - transistors, core extracted
+   * - Untrimmed spread at code 14 (sigma over mean)
+     - 27 C, 1.6 V, 10 samples
+     - at most 2% (project)
+     - 0.86%
+     - slow
+     - transistors, core extracted
+   * - Running supply current
+     - tt, 1.6 V, 27 C
+     - at most 6 uA
+     - 4.98 uA
+     - tt
+     - transistors, sequencer's cells included
+   * - Power-down supply current, 5 to 10 us after pd
+     - 1.9 V, 85 C
+     - at most 100 nA
+     - 16.3 nA
+     - fast
+     - transistors, sequencer's cells included
+   * - Wake-up, pd release to clk_ok
+     - -20 and 85 C
+     - at most 20 us
+     - 13.26 us
+     - slow, -20 C
+     - transistors
+   * - First gated period's error from 2.00 MHz
+     - -20 and 85 C
+     - at most 8%
+     - 6.33%
+     - slow, -20 C
+     - transistors
+   * - Runt pulses on clk_out
+     - -20 and 85 C
+     - none
+     - none
+     - every corner
+     - transistors
+   * - Restart after a 40 ns pd pulse, to clk_ok
+     - -20 and 85 C
+     - at most 20 us (project)
+     - 10.81 us
+     - fast, -20 C
+     - transistors
+   * - clk_ok ahead of clk_out after pd
+     - -20 and 85 C
+     - at least 0 ns (project)
+     - 13.2 ns
+     - fast, -20 C
+     - transistors
+   * - Duty cycle into buf_1 and 50 fF
+     -
+     - 40 to 60%
+     - 49.0 to 51.8%
+     - fast, slow
+     - transistors, core extracted
+   * - Period error while vdd steps 0.3 V in 1 us
+     - 1.3 to 1.9 V
+     - at most 8% (project)
+     - 12.43% (missed)
+     - slow
+     - transistors
+   * - QFG gate time constant
+     - 10 samples a corner
+     - 0.5 to 5 us
+     - 0.95 to 1.68 us
+     - fast, slow
+     - transistors, ring extracted
+   * - V-to-I loop phase margin
+     - both loads
+     - at least 45 deg
+     - 48.5 deg
+     - fast
+     - schematic
+   * - Rail loop phase margin
+     - both loads and hold states
+     - at least 45 deg
+     - 50.2 deg
+     - tt
+     - schematic
+   * - V-to-I start-up to 1% at code 31
+     - from all-zero
+     - at most 5 us
+     - 7.70 us (missed)
+     - slow
+     - schematic, DAC extracted
+   * - Start-up branch current once biased
+     -
+     - at most 5 nA
+     - 0.003 nA
+     - fast
+     - schematic
+   * - Largest voltage on any device, two wake-ups and pds
+     - -20 and 85 C
+     - at most 1.95 V (project)
+     - 2.26 V (missed)
+     - fast, -20 C
+     - transistors
+   * - Largest junction forward bias, same run
+     - -20 and 85 C
+     - at most 0.3 V (project)
+     - 0.89 V (missed)
+     - slow, -20 C
+     - transistors
+   * - Model frequency against the circuit, code 16
+     -
+     - at most 2%
+     - 1.05%
+     - fast
+     - model against transistors
+   * - Sequencer bench failures
+     -
+     - none
+     - none
+     - tt
+     - RTL, model and transistor clock gate
+   * - Unknown sequencer outputs after reset
+     -
+     - none
+     - none
+     -
+     - RTL in Icarus
+   * - Sequencer routing and antenna violations
+     -
+     - none
+     - none
+     -
+     - sky130hd flow
+   * - Sequencer setup and hold slack, 5% derate
+     - ss_n40C_1v28, ff_n40C_1v95
+     - at least 0 ns
+     - 98.09 ns, 0.20 ns
+     - fast
+     - sky130hd flow, Liberty
+   * - Period jitter, rms (stretch)
+     -
+     - at most 0.3%
+     - 0.215%
+     - fast
+     - estimate from .noise
+
+Wake-up and power-down
+----------------------
+
+The wake-up from pd release to clk_ok takes the V-to-I converter's start-up, the ring's first edges and 16 ring cycles counted by the sequencer. In the same CI run it took 12.70 and 9.26 us at tt (-20 and 85 C), 13.26 and 10.66 us at slow, and 11.57 and 9.75 us at fast, against 20 us. The first gated period was within 6.33% of 2.00 MHz, and no runt came out of clk_out.
+
+.. image:: wakeup_tt.png
+
+The plot is written by `make plots` (ringclock/main.py, the main job of `make`) at tt, 1.6 V and 27 C on commit 29bddac, with the trim DAC and the QFG ring extracted and the other blocks on their schematic. It shows pd, clk_ok and clk_out from power-down to the running clock.
 
 pd is asynchronous. clk_ok falls within 2 ns of pd's rise, ahead of any clk_out edge that pd causes (13 ns ahead or more in the benches). The analog blocks take pd through a 15 ns filter inside the macro, so a pd pulse shorter than about 10 ns may leave them running, while the sequencer still restarts its count; a pulse of 20 ns or more restarts the macro as from a full power-down.
 
-The supply current falls over a few microseconds after pd, while the ring rail, the bias lines and the negative rail empty. At fast (ff, 1.9 V, 85 C, resistors and capacitors low), code 31, after a run, from the pd_current bench (schematic of the analog blocks with the drawn trim DAC and QFG ring extracted, sequencer as RTL):
+The supply current falls over a few microseconds after pd, while the ring rail, the bias lines and the negative rail empty. At fast (ff, 1.9 V, 85 C, resistors and capacitors low), code 31, after a run, from the pd_current bench of the CI run of 29bddac (the whole circuit on transistors with the trim DAC and the QFG ring extracted, the sequencer's routed cells behind their header):
 
 .. list-table::
    :header-rows: 1
@@ -75,22 +246,28 @@ The supply current falls over a few microseconds after pd, while the ring rail, 
    * - Time after pd
      - Supply current
    * - 0 to 0.3 us
-     - 7.35 uA
+     - 5.14 uA
    * - 0.3 to 1 us
-     - 407 nA
+     - 403 nA
    * - 1 to 2 us
      - 78 nA
    * - 2 to 5 us
      - 27 nA
    * - 5 to 10 us
-     - 16.3 nA (15.4 nA at code 0; 9.6 nA at tt and 10.3 nA at slow, each at 1.9 V and 85 C)
+     - 16.3 nA (10.5 nA at tt and 9.6 nA at slow, each at 1.9 V and 85 C)
 
-A tag that sleeps for more than about 5 us therefore averages close to the last figure, which is the one the pd_current row judges (at most 100 nA). The sequencer's own cells, behind their header switch, add about 10 nA by estimate; they run as RTL in these benches.
+A tag that sleeps for more than about 5 us therefore averages close to the last figure, which is the one the pd_current row judges (at most 100 nA). The sequencer's header removes its cells' leakage, so they add nothing measurable to it.
 
-Ratings
--------
+Frequency against supply, temperature and code
+----------------------------------------------
 
-The stress bench runs the whole macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, at every corner at -20 and 85 C, and reports the largest voltage between any two terminals of any device and the largest forward bias of any junction (design notes, device stress). At tt and slow no device sees more than 1.95 V, the 1.8 V devices' rating; at fast (1.9 V) the kit's isolation cells see up to 2.26 V for a few nanoseconds as pd is asserted, and 2.03 V when the sequencer's outputs switch, and the ring's floating gates against their preset switches 2.15 V at -20 C, so that rating does not hold at 1.9 V and pd edges. Junctions are forward-biased by up to 0.9 V for tens to hundreds of nanoseconds while the charge pump starts (its flying nodes against the clamps' n-wells), and by 0.35 to 0.65 V for a few microseconds at the QFG pseudo-resistors' wells while the gate lines settle; the 0.3 V limit of the project's stress row is not met. Both stay in the sign-off's open list.
+.. image:: frequency_supply_temperature.png
+
+.. image:: frequency_code.png
+
+Both plots are written by `make curves` (ringclock/curves.py) from whole-circuit transients on the transistor schematic with the trim DAC and the QFG ring extracted, here from its run on the working tree that became commit 89e9add, whose circuit is that of 29bddac, with ngspice's default solver in place of KLU (doc/curves.csv holds the points). At each corner the trim search runs at 27 C and 1.6 V, and the frequency is then read at the trimmed code at every supply and temperature, 0.3 to 3.3 us after clk_ok. After trim the frequency rises with temperature at tt and slow and falls above 27 C at fast, and a higher supply raises it by 1 to 2% over the 0.6 V range. Without trim the frequency at code 14 spans 1.58 MHz (slow) to 2.41 MHz (fast) over the trim bench's thirty samples, and each code adds about 1.8 to 1.9% of the frequency at code 16.
+
+The model's frequency against temperature, fitted at each corner, is in the model's guide (doc/model.rst), with the transistor points on it.
 
 Trim procedure
 --------------
@@ -103,3 +280,73 @@ The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag.
 4. Keep the measured code whose frequency is nearest 2.00 MHz.
 
 The search usually takes two measurements and at most six, and the benches use exactly this search. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
+
+Sequencer
+---------
+
+The sequencer (rtl/ringclock_seq.sv) is eight flip-flops of sky130_fd_sc_hd: a 5-bit count, hold (set in reset), clk_ok, and clk_en, which is clocked on the falling edge. It sits on vseq behind the header switch and is reset by the clock gate's ramp for a few hundred nanoseconds after pd falls. `make flow` takes it through the stock OpenROAD flow for sky130_fd_sc_hd (flow/run.sh), with the clock at 400 ns, repair at the ss_n40C_1v28 and ff_n40C_1v95 Liberty corners and a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells
+     - 43 logic cells (8 flip-flops, 4 clkbuf_2 of the clock tree, 5 buf_4 port buffers), 365 um^2, in a 60 x 60 um block
+   * - Setup slack, slow / fast
+     - 98.73 / 98.09 ns (set by the 100 ns bound on the reset release; clocked paths keep about 193 ns)
+   * - Hold slack, slow / fast
+     - 2.31 / 0.20 ns
+   * - Routing and antenna violations
+     - 0 and 0
+
+The reset release is not synchronised to the ring clock. It comes 0.3 to 1.7 us after pd falls, before the ring's first edge, so the flow bounds its recovery at 100 ns and does not time its removal. The Icarus reset test drives every input unknown, asserts rst_n from unknown while the clock wanders between known and unknown values, and finds no unknown output after reset.
+
+The supply-current benches run the routed netlist on the cells' transistors, with one wiring capacitor a net from the flow's SPEF. The sequencer adds about 0.3 uA to the running current at 1.6 V and 27 C, and nothing measurable in power-down, since its header removes its supply.
+
+Verilog-A model
+---------------
+
+model/ringclock.va (built by `make model` with OpenVAF) stands in for the ring, its bias and the level shifter in logic and system simulations. It integrates the ring's phase at a frequency computed from the supply, the temperature and the trim code with the design's equations, and drives clk_raw. The sequencer, the clock gate and clk_ok stay outside it. The model bench fits its parameters at each corner from block simulations and compares it with the whole circuit at code 16, where it agrees within 0.15% at tt, 0.63% at slow and 1.05% at fast (model_agreement, at most 2%). The model's guide (doc/model.rst) gives its ports, equations, parameters and fit.
+
+The sequencer bench (bench/seq.sp) runs the model, the transistor clock gate and the sequencer's RTL through d_cosim, with a stimulus that releases pd, asserts it mid-count, releases it, asserts it again in a clk_out high phase and releases it once more. It checks after every release that hold falls in the 4th ring cycle, clk_ok in the 16th, clk_en in the low phase that follows, that the first gated pulse is whole and every pulse repeats clk_raw, and at every pd that clk_ok falls first and clk_out returns low with no new pulse. The same cases were run once on the whole macro on transistors at tt, slow and fast (`make seq-macro`), with no failure (design notes).
+
+Period jitter
+-------------
+
+The period jitter is estimated from ngspice .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient: 0.203% rms at tt, 0.183% at slow and 0.215% at fast (the stretch row allows 0.3%). The noise of the ring's bias current (the V-to-I converter with its res_high_po resistor, the trim DAC and the bias stacks), averaged over one period, gives 0.18 to 0.20%, and the starved stages' own charge noise over each edge adds 0.03 to 0.09%. The poly resistors make about 1.5% of the bias current's noise power. The figures are from the jitter bench of the CI run of 29bddac. The estimate leaves out the QFG gates' own kT/C noise, which a hand estimate puts near 0.09% at tt, and would give about 0.22% with it.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - Trim DAC
+     - 14,670 um^2
+     - drawn, signoff's area_um2
+   * - QFG ring
+     - 11,139 um^2
+     - drawn, signoff's area_um2
+   * - Sequencer
+     - 3,600 um^2 (365 um^2 of cells)
+     - routed block of the flow
+
+The V-to-I converter, the rail regulator, the QFG bias with its pump and deep n-well sinks, the level shifter and the clock gate are not drawn, so the macro's total area is not reported yet.
+
+Ratings
+-------
+
+The stress bench runs the whole macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, at every corner at -20 and 85 C, and reports the largest voltage between any two terminals of any device and the largest forward bias of any junction (design notes, device stress). At tt and slow no device sees more than 1.95 V, the 1.8 V devices' rating; at fast (1.9 V) the kit's isolation cells see up to 2.26 V for a few nanoseconds as pd is asserted, and 2.03 V when the sequencer's outputs switch, and the ring's floating gates against their preset switches 2.15 V at -20 C, so that rating does not hold at 1.9 V and pd edges. Junctions are forward-biased by up to 0.9 V for tens to hundreds of nanoseconds while the charge pump starts (its flying nodes against the clamps' n-wells), and by 0.35 to 0.65 V for a few microseconds at the QFG pseudo-resistors' wells while the gate lines settle; the 0.3 V limit of the project's stress row is not met. Both stay in the sign-off's open list.
+
+Layout
+------
+
+.. image:: trim_dac_layout.png
+
+.. image:: qfg_ring_layout.png
+
+The layouts are drawn by layout/trim_dac.tcl and layout/qfg_ring.tcl (doc/layout.rst) and shown by `make layout-snapshots`.

@@ -47,7 +47,7 @@ QFG ring and level shifter (idac 0.571 uA, first cut)
    Ring stage              lvt starve V_SG 0.684 (V_DSAT 0.082), lvt and nfet  0.86 V left for the switches
                            switches, nfet starve V_GS 0.656 (V_DSAT 0.064),
                            footer
-   Level-shifter latch     pfet_01v8 V_SG 1.3 (Vt 1.14) against nfet input    the input wins
+   Level-shifter latch     pfet_01v8 V_SG 1.3 (Vt 1.14) against nfet input     the input wins
                            V_GS 1.0
    ======================  ==================================================  ==========================================
 
@@ -380,3 +380,6 @@ Two cosimulated libraries in one circuit
 
 Ring held in its dead zone after release
    The model bench's ring runs showed that the five stages can rest in a symmetric state after pd release, with every stage node near 0.45 V and both switches of each stage barely on, until leakage tips one stage over. In the whole circuit at tt the ring sat there for about 1.4 us before its first edge. A ring bench that released hold at a fixed time, before the ring had started, left the pfet starving gates off for good, because the preset opened with the gates at their rest level. The model bench now releases hold at the 4th clk_raw edge, as the sequencer does, and fails if the ring has not started. In every whole-circuit run of the benches the ring started, and the stall is part of the wake-up that the wakeup bench judges and of the model's t_bias.
+
+Frequency still settling at clk_ok at sf on the R20 converter (open)
+   `make settle` on commit 29bddac gave at sf (1.6 V, 27 C, resistors and capacitors typical, code 16) a frequency at clk_ok 1.36% below its value 50 us later (1.9870 against 2.0144 MHz), against the 1% that the run checks, and a wake-up of 11.36 us against 9.57 us on the first-cut converter. Every other condition of the run lies within 1.00%. The cause is not traced yet. The converter's start-up takes 5.92 us at sf (make crossings), so hold may fall while idac is still moving, as in the earlier case at ff with the passives high. sf is not one of the sign-off corners, and the frequency 50 us after clk_ok lies within 0.72% of 2.00 MHz there. The case stands in signoff/pending.
