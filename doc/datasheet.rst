@@ -279,7 +279,7 @@ The macro is trimmed once, at 27 C and 1.6 V, and the code is stored by the tag.
 3. Take the step of the line through the two measured codes farthest apart (f14 / 52 while only code 14 is measured). Where the frequency at c misses 2.00 MHz by more than half a step, move c to the code that this line puts at 2.00 MHz, at least one code towards 2.00 MHz, and measure there. Stop once a code misses by at most half a step, once the next code has already been measured, or at the end of the range.
 4. Keep the measured code whose frequency is nearest 2.00 MHz.
 
-The search usually takes two measurements and at most six, and the benches use exactly this search. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
+The search usually takes two measurements and at most six, and the trim bench uses exactly this search. The other benches run the same search from the code on which the nominal macro lands at their process corner, which saves them a measurement. The trim step is about 2.9% of the frequency at code 0 and 1.5% at code 31, so the best code lands within 1.5% of 2.00 MHz wherever the untrimmed frequency lies inside the DAC range.
 
 Sequencer
 ---------

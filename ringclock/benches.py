@@ -10,6 +10,11 @@ from .waveform import WaveformError
 TRIM_VDD = 1.6
 TRIM_TEMP = 27.0
 UNTRIMMED_CODE = 14
+
+# A bench's own search starts at the code on which every nominal search of the CI run of 29bddac landed at that
+# process, so it takes one transient where the landing is still within half a step, and the trim bench starts at the
+# untrimmed code that its spread row reads
+FIRST_CODES = {"tt": 16, "ss": 27, "ff": 5}
 SETTLE = 0.3e-6
 PD_MARGIN = 5e-9
 FREQUENCY_PROBES = ("clk_out", "clk_ok")
@@ -70,8 +75,10 @@ def steady_frequency(wave, vdd, stop=None, clock="clk_out"):
     return measure.frequency(wave.time, wave[clock], vdd / 2, start=settled(wave, vdd), stop=stop)
 
 
-def trimmed(setup):
+def trimmed(setup, first=None):
     """The trim code found at 27 C and 1.6 V, and the search's result.
+
+    The search starts at first, or at the process's code in FIRST_CODES (UNTRIMMED_CODE for any other process).
 
     Once clk_ok has risen, clk_out repeats clk_raw cycle for cycle, so the search reads the frequency at clk_raw
     and its transients leave out the charge tolerance that only the clock gate's latch needs.
@@ -84,13 +91,14 @@ def trimmed(setup):
         say(f"trim search at {setup.corner}: code {code} gives {found / 1e6:.5f} MHz")
         return found
 
-    result = trim.search(at, first=UNTRIMMED_CODE)
+    start = first if first is not None else FIRST_CODES.get(setup.process, UNTRIMMED_CODE)
+    result = trim.search(at, first=start)
     say(f"trim search at {setup.corner}: landed on code {result.code} after {result.transients} transients")
     return result
 
 
 def bench_trim(setup):
-    result = trimmed(setup)
+    result = trimmed(setup, first=UNTRIMMED_CODE)
     figure("trim_error_pct", result.error_pct)
     figure("trim_code", result.code)
     figure("f_untrimmed_mhz", result.measured[UNTRIMMED_CODE] / 1e6)

@@ -52,11 +52,12 @@ def included(path, depth=0):
 class Setup:
     """Where the models and cells come from, and where runs are written."""
 
-    def __init__(self, folder, header, netlist, corner="tt"):
+    def __init__(self, folder, header, netlist, corner="tt", process=None):
         self.folder = Path(folder).resolve()
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.corner = corner
+        self.process = process or corner
         self.runs = 0
 
     @classmethod
@@ -66,7 +67,8 @@ class Setup:
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        return cls(os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""))
+        return cls(os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""),
+                   os.environ.get("SIGNOFF_PROCESS", ""))
 
     @classmethod
     def standalone(cls, folder, process="tt", vdd=1.6, temp=27.0, rescap="typical", extracted=EXTRACTED):
@@ -107,7 +109,7 @@ class Setup:
         netlist = folder / "cells.spice"
         netlist.write_text("\n".join(cells) + "\n")
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-        return cls(folder, "\n".join(header), netlist, process)
+        return cls(folder, "\n".join(header), netlist, process, process)
 
     def header_at(self, vdd, temp):
         """The header with the supply and temperature of this run in place of the corner's own."""

@@ -114,7 +114,7 @@ The plot is written by `make plots` (ringclock/main.py, the same run as the main
 
 ## Benches
 
-Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step, stress) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The search measures code 14, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own, and `make test` ends with a table of the transients and CPU minutes of each bench, read from those logs (ringclock/transients.py), and the sequencer's setup and hold slack at each Liberty corner from the flow bench's log. Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. pd_current asserts pd after clk_ok on a macro that has run and averages the supply current from 5 to 10 us after pd, and logs the current against time from pd on. The stress bench runs the macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, saves every node that a device of the macro touches (flattened from the netlist that signoff gives, in ringclock/stress.py), and prints the largest voltage between any two terminals of any device and the largest forward bias of any junction, with the device, terminals and time that set each, over the run and over each phase; its rows are the project's stress_max_v (at most 1.95 V) and junction_forward_v (at most 0.3 V) at every corner at -20 and 85 C. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
+Every row of the specification has a bench. The whole-circuit benches (trim, freq, function, wakeup, current, duty, pd_current, supply_step, stress) are command benches in ringclock/benches.py. Each runs every transient that it judges. It first runs its own trim search at 27 C and 1.6 V at the corner being judged, with the corner's mismatch sample where a row asks for samples, and then its own runs of the macro with its sequencer from an operating point in power-down, at the trimmed code. No bench reads a result of another bench or of an earlier run. The trim bench's search measures code 14, which its untrimmed_spread row reads, predicts the landing code from it, and measures the landing and, where it misses by more than half a step, the next code towards 2.00 MHz, so it takes two or three transients. Every other bench's search starts at the code on which every nominal search of the CI run of 29bddac landed (16 at tt, 27 at slow, 5 at fast), and so takes one transient where that code is still within half a step of 2.00 MHz, and more where it is not. A run that measures the steady clock ends a fixed window after clk_ok rises (3 us for the trim search, 6 us for the other benches), so its length follows the corner's own wake-up. Every transient prints its CPU seconds and the time it reached, in the bench's log and in its own, and `make test` ends with a table of the transients and CPU minutes of each bench, read from those logs (ringclock/transients.py), and the sequencer's setup and hold slack at each Liberty corner from the flow bench's log. Benches drive vref through 100 kOhm, pd and the trim pins through sky130_fd_sc_hd__buf_1 cells, and load clk_out with a buf_1 and 50 fF. The wakeup bench pulses pd for 40 ns in a clk_out high phase, judges the restart that follows, and asserts pd again in a low phase, and the supply_step bench steps vdd by 0.3 V in 1 us across the whole range and back while the clock runs. pd_current asserts pd after clk_ok on a macro that has run and averages the supply current from 5 to 10 us after pd, and logs the current against time from pd on. The stress bench runs the macro through a wake-up, a run, 6 us of pd, a second wake-up and pd for good, saves every node that a device of the macro touches (flattened from the netlist that signoff gives, in ringclock/stress.py), and prints the largest voltage between any two terminals of any device and the largest forward bias of any junction, with the device, terminals and time that set each, over the run and over each phase; its rows are the project's stress_max_v (at most 1.95 V) and junction_forward_v (at most 0.3 V) at every corner at -20 and 85 C. The block benches (vtoi_loop, vtoi_start, rail_loop, qfg_tau) are plain decks in bench/. The trim DAC and the QFG ring are simulated from their extracted layout in every bench of signoff/ringclock.toml, the DAC with its parallel unit fingers merged into one instance each (layout/merge_fingers.py), which keeps every extracted capacitor.
 
 The trim search reads clk_raw, which clk_out repeats cycle for cycle once clk_ok is high, and runs at ngspice's default charge tolerance. Every run that judges clk_out runs at chgtol=1e-16, because the clock gate's latch otherwise flips in the solver (see the design notes).
 
