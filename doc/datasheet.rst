@@ -65,7 +65,7 @@ Asserting pd while clk_out is high ends that pulse early. clk_ok falls straight 
 Electrical characteristics
 --------------------------
 
-Every figure below is the worst over the tt (tt, 1.6 V, 27 C), slow (ss, 1.3 V, -20 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low) corners, and over the supply and temperature points that its row names, from `signoff run signoff/ringclock.toml` in the CI run of commit 29bddac (1504 s, 146.8 core-minutes). "Transistors" means the whole circuit on transistors with the trim DAC and the QFG ring simulated from their extracted layout and the other blocks from their schematic. Rows marked project are the project's own, beyond the specification. The four rows marked missed stand in signoff/pending with their recorded attempts, and the design notes give their account.
+Every figure below is the worst over the tt (tt, 1.6 V, 27 C), slow (ss, 1.3 V, -20 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low) corners, and over the supply and temperature points that its row names, from `signoff run signoff/ringclock.toml` in the CI run of commit b7d0050 (1527 s, 150.9 core-minutes). "Transistors" means the whole circuit on transistors with the trim DAC and the QFG ring simulated from their extracted layout and the other blocks from their schematic. Rows marked project are the project's own, beyond the specification. The four rows marked missed stand in signoff/pending with their recorded attempts, and the design notes give their account.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The plot is written by `make plots` (ringclock/main.py, the main job of `make`) 
 
 pd is asynchronous. clk_ok falls within 2 ns of pd's rise, ahead of any clk_out edge that pd causes (13 ns ahead or more in the benches). The analog blocks take pd through a 15 ns filter inside the macro, so a pd pulse shorter than about 10 ns may leave them running, while the sequencer still restarts its count; a pulse of 20 ns or more restarts the macro as from a full power-down.
 
-The supply current falls over a few microseconds after pd, while the ring rail, the bias lines and the negative rail empty. At fast (ff, 1.9 V, 85 C, resistors and capacitors low), code 31, after a run, from the pd_current bench of the CI run of 29bddac (the whole circuit on transistors with the trim DAC and the QFG ring extracted, the sequencer's routed cells behind their header):
+The supply current falls over a few microseconds after pd, while the ring rail, the bias lines and the negative rail empty. At fast (ff, 1.9 V, 85 C, resistors and capacitors low), code 31, after a run, from the pd_current bench of the CI run of b7d0050 (the whole circuit on transistors with the trim DAC and the QFG ring extracted, the sequencer's routed cells behind their header):
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +314,7 @@ The sequencer bench (bench/seq.sp) runs the model, the transistor clock gate and
 Period jitter
 -------------
 
-The period jitter is estimated from ngspice .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient: 0.203% rms at tt, 0.183% at slow and 0.215% at fast (the stretch row allows 0.3%). The noise of the ring's bias current (the V-to-I converter with its res_high_po resistor, the trim DAC and the bias stacks), averaged over one period, gives 0.18 to 0.20%, and the starved stages' own charge noise over each edge adds 0.03 to 0.09%. The poly resistors make about 1.5% of the bias current's noise power. The figures are from the jitter bench of the CI run of 29bddac. The estimate leaves out the QFG gates' own kT/C noise, which a hand estimate puts near 0.09% at tt, and would give about 0.22% with it.
+The period jitter is estimated from ngspice .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient: 0.203% rms at tt, 0.183% at slow and 0.215% at fast (the stretch row allows 0.3%). The noise of the ring's bias current (the V-to-I converter with its res_high_po resistor, the trim DAC and the bias stacks), averaged over one period, gives 0.18 to 0.20%, and the starved stages' own charge noise over each edge adds 0.03 to 0.09%. The poly resistors make about 1.5% of the bias current's noise power. The figures are from the jitter bench of the CI run of b7d0050. The estimate leaves out the QFG gates' own kT/C noise, which a hand estimate puts near 0.09% at tt, and would give about 0.22% with it.
 
 Area
 ----

@@ -383,3 +383,6 @@ Ring held in its dead zone after release
 
 Frequency still settling at clk_ok at sf on the R20 converter (open)
    `make settle` on commit 29bddac gave at sf (1.6 V, 27 C, resistors and capacitors typical, code 16) a frequency at clk_ok 1.36% below its value 50 us later (1.9870 against 2.0144 MHz), against the 1% that the run checks, and a wake-up of 11.36 us against 9.57 us on the first-cut converter. Every other condition of the run lies within 1.00%. The cause is not traced yet. The converter's start-up takes 5.92 us at sf (make crossings), so hold may fall while idac is still moving, as in the earlier case at ff with the passives high. sf is not one of the sign-off corners, and the frequency 50 us after clk_ok lies within 0.72% of 2.00 MHz there. The case stands in signoff/pending.
+
+CI over its CPU budget with the sequencer on transistors
+   With the routed sequencer on transistors in current and pd_current, the model bench, the flow and the two new faults, the clean-clone CI run of 89e9add took 187.6 core-minutes against the 180 that CI may take. The transistor sequencer makes each of its runs four to five times slower, and the current bench alone took 7.6 minutes. Three changes brought it back. Every whole-circuit transient is solved with KLU, which took a fifth less CPU time at tt and moved the frequency by less than 0.02%. pd_current runs code 31 alone, since code 0 always left less current. Every bench but the trim bench starts its own trim search at the nominal landing code of its process (16, 27 and 5), so the search confirms the code in one transient (40 fewer trim transients in a CI run). The figures of the CI runs of 29bddac and b7d0050 are identical. Note that the same work measures differently as the host's load changes: the run of 29bddac took 146.8 core-minutes and the run of 5f628a8, the same benches 20 minutes later, 187.5, with the same trim transient taking 22.4 and 34.1 s of CPU. The run of b7d0050 took 150.9 core-minutes, with that transient at 28.3 s.

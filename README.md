@@ -22,7 +22,7 @@ Its frequency is set by a five-stage current-starved ring whose starving gates a
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-23 on commit 29bddac, `bash .ci/run` on a clean clone with an empty HOME, which took 1504 s on 8 cores and 146.8 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". The model row compares the Verilog-A model with the same transistor circuit. The sequencer rows come from its RTL (seq, around the model and the transistor clock gate), Icarus (seq_reset) and the stock sky130hd flow with its Liberty timing (flow). The jitter row is an estimate from .noise. signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught), and the three planted faults of signoff/ringclock.toml were each caught by the row they name.
+The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c) from the CI run of 2026-12-23 on commit b7d0050, `bash .ci/run` on a clean clone with an empty HOME, which took 1527 s on 8 cores and 150.9 core-minutes and ended SIGNOFF OPEN: everything that failed stands in signoff/pending. Every bench ran all of its own transients, its trim search included. The table is the same, figure for figure, as that of the CI run of 29bddac, whose benches started every trim search at code 14. Every whole-circuit bench and the qfg_tau bench ran the trim DAC and the QFG ring from their extracted layout, with the other blocks on their schematic, so signoff's status reads "on the schematic". The model row compares the Verilog-A model with the same transistor circuit. The sequencer rows come from its RTL (seq, around the model and the transistor clock gate), Icarus (seq_reset) and the stock sky130hd flow with its Liberty timing (flow). The jitter row is an estimate from .noise. signoff/trim_dac.toml and signoff/qfg_ring.toml ended SIGNOFF PASS (zero DRC errors, LVS match, their rows met, and the planted layout fault caught), and the three planted faults of signoff/ringclock.toml were each caught by the row they name.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
