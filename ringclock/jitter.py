@@ -53,8 +53,6 @@ devices' gate capacitance) put it near 0.09%, to be added in power.
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -447,21 +445,18 @@ def noise_deck(setup, vdd, temp, stack, levels):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def ngspice(folder, stem):
-    log = folder / f"{stem}.log"
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                              env=environment, timeout=600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+def ngspice(setup, stem):
+    """Runs one deck in the setup's folder; returns the log's text and the CPU seconds.
+
+    A noise deck also fails on a singular matrix or a lost convergence, which leave its operating point unusable.
+    """
+    seconds = setup.ngspice(stem, timeout=600)
+    log = setup.folder / f"{stem}.log"
     text = log.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines()
                 if re.match(r"\s*(Error|ERROR|Fatal)\b|.*(singular|simulation\(s\) aborted|no convergence|Timestep too small)", line, re.I)]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"ngspice failed in {log}: {problems[0] if problems else f'exit code {done.returncode}'}")
+    if problems:
+        raise SimulationError(f"ngspice failed in {log}: {problems[0]}")
     return text, seconds
 
 
@@ -473,7 +468,7 @@ def run_ring(setup, vdd, temp, paths):
     switches = {edge: paths[edge][0] for edge in EDGES}
     (folder / "jitter_run.sp").write_text(run_deck(setup, vdd, temp, switches))
     (folder / "jitter_run.raw").unlink(missing_ok=True)
-    _, seconds = ngspice(folder, "jitter_run")
+    _, seconds = ngspice(setup, "jitter_run")
     say(f"transient of the running ring to {T_STOP * 1e6:g} us, hold falling at {T_HOLD * 1e6:g} us: {seconds:.1f} s of CPU")
     vectors = read_binary_raw(folder / "jitter_run.raw", "time")
     names = {"time": "time", "out": "v(xring.n1)", "input": "v(xring.n5)", "gn": "v(xring.x1_gn)",
@@ -520,7 +515,7 @@ def estimate(setup, vdd, temp):
     (folder / "jitter_noise.sp").write_text(noise_deck(setup, vdd, temp, stack, levels))
     for stale in ("bias_noise.raw", "rise_noise.raw", "fall_noise.raw"):
         (folder / stale).unlink(missing_ok=True)
-    log, noise_seconds = ngspice(folder, "jitter_noise")
+    log, noise_seconds = ngspice(setup, "jitter_noise")
     say(f"operating point and three .noise sweeps: {noise_seconds:.1f} s of CPU; {run_seconds + noise_seconds:.1f} s for both decks")
     point = report_values(log, ("idac", "vring", "stack_current", "rise_current", "fall_current"))
     say(f"at the operating point idac {point['idac']:.4f} V carrying {point['stack_current'] * 1e9:.1f} nA into the bias "

@@ -238,7 +238,7 @@ class Setup:
                 "  resume",
                 "end"]
 
-    def ngspice(self, stem):
+    def ngspice(self, stem, timeout=1800):
         """Runs one deck; returns the CPU seconds that it took."""
         log = self.folder / f"{stem}.log"
         environment = dict(os.environ)
@@ -246,7 +246,7 @@ class Setup:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=1800)
+                                  env=environment, timeout=timeout)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         text = log.read_text(errors="replace")
