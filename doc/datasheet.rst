@@ -191,7 +191,7 @@ Every figure below is the worst over the tt (tt, 1.6 V, 27 C), slow (ss, 1.3 V, 
      - slow, -20 C
      - transistors
    * - Model frequency against the circuit, code 16
-     -
+     - code 16, both at a 10 ns maximum step
      - at most 2%
      - 1.05%
      - fast
@@ -307,7 +307,7 @@ The supply-current benches run the routed netlist on the cells' transistors, wit
 Verilog-A model
 ---------------
 
-model/ringclock.va (built by `make model` with OpenVAF) stands in for the ring, its bias and the level shifter in logic and system simulations. It integrates the ring's phase at a frequency computed from the supply, the temperature and the trim code with the design's equations, and drives clk_raw. The sequencer, the clock gate and clk_ok stay outside it. The model bench fits its parameters at each corner from block simulations and compares it with the whole circuit at code 16, where it agrees within 0.15% at tt, 0.63% at slow and 1.05% at fast (model_agreement, at most 2%). The model's guide (doc/model.rst) gives its ports, equations, parameters and fit.
+model/ringclock.va (built by `make model` with OpenVAF) stands in for the ring, its bias and the level shifter in logic and system simulations. It integrates the ring's phase at a frequency computed from the supply, the temperature and the trim code with the design's equations, and drives clk_raw. The sequencer, the clock gate and clk_ok stay outside it. The model bench fits its parameters at each corner from block simulations and compares it with the whole circuit at code 16, where it agrees within 0.15% at tt, 0.63% at slow and 1.05% at fast (model_agreement, at most 2%), with the model fitted and the circuit simulated at ngspice's default 10 ns maximum step. That step reads the ring's frequency low, so these figures are not the model's error against a resolved circuit run. The model's guide (doc/model.rst) gives its ports, equations, parameters and fit.
 
 The sequencer bench (bench/seq.sp) runs the model, the transistor clock gate and the sequencer's RTL through d_cosim, with a stimulus that releases pd, asserts it mid-count, releases it, asserts it again in a clk_out high phase and releases it once more. It checks after every release that hold falls in the 4th ring cycle, clk_ok in the 16th, clk_en in the low phase that follows, that the first gated pulse is whole and every pulse repeats clk_raw, and at every pd that clk_ok falls first and clk_out returns low with no new pulse. The same cases were run once on the whole macro on transistors at tt, slow and fast (`make seq-macro`), with no failure (design notes).
 

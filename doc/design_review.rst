@@ -171,3 +171,8 @@ The drawn core was read as netlists and run outside CI, whole circuit with inter
      - serious
      - The run cache is removed, and no bench reads a result of another bench or of an earlier run. Each runs its own trim search and its own runs, made cheaper instead: every run that measures the steady clock ends a fixed window after clk_ok rises, and the trim search predicts its landing code from code 14 alone, which takes two transients where the old search took three.
      - each whole-circuit bench's own log (command.log of its signoff run), which lists its trim transients and runs with their CPU seconds, and the table of transients and CPU minutes of each bench that `make test` prints in the CI log
+   * - R26
+     - The model bench fits and judges at ngspice's default 10 ns maximum step, which reads the ring's frequency low; model_error_pct is not the error against a resolved run.
+     - minor
+     - Not fixed; the documents state the step.
+     - none

@@ -124,7 +124,7 @@ The bench also prints the wake-up from pd release to clk_ok of the model and of 
 Results
 -------
 
-From `signoff sim signoff/ringclock.toml model --corner CORNER --samples 0` on the working tree over commit 5b4b4cc, with the trim DAC and the QFG ring extracted. The CPU time is that of every simulation of the bench, the whole-circuit run included.
+From `signoff sim signoff/ringclock.toml model --corner CORNER --samples 0` on the working tree over commit 5b4b4cc, with the trim DAC and the QFG ring extracted. Every transient of the bench, the whole-circuit run included, runs at ngspice's default maximum step of 10 ns, which reads the ring's frequency low, so model_error_pct is the agreement at that step and not against a resolved circuit run. The CPU time is that of every simulation of the bench, the whole-circuit run included.
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,7 @@ The table is spec/table.md of `signoff run signoff/ringclock.toml` (signoff 1.6c
 
 Four rows miss, each after three or more recorded attempts. The V-to-I converter settles within 1% in 7.70 us at code 31 and slow against 5 us. clk_out periods reach 12.4% off at slow while vdd steps, against 8%, where the converter's reference drop and the rail each cost about half. At fast the kit's isolation cells see 2.26 V for a few nanoseconds as pd is asserted, against 1.95 V, and junctions are forward-biased by up to 0.89 V while the charge pump starts (its flying nodes) and 0.35 to 0.65 V while the QFG gate lines settle, against 0.3 V. The design notes give each account.
 
-The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.5753 MHz (slow) to 2.4107 MHz (fast) over the thirty samples, and the trim search lands on codes 5 and 6 at fast, 15 to 17 at tt and 25 to 28 at slow. The running current of 4.98 uA includes the routed sequencer on transistors (it was 4.68 uA with the sequencer as RTL), and pd_current is unchanged by it (16.3 nA at fast). The model reads 2.0124, 1.5769 and 2.4848 MHz at code 16 against the circuit's 2.0155, 1.5870 and 2.5112 MHz at tt, slow and fast. The routed sequencer keeps 98.73 ns of setup slack and 2.31 ns of hold slack at ss_n40C_1v28, and 98.09 and 0.20 ns at ff_n40C_1v95, with a 5% derate. The jitter estimate is 0.203% (tt), 0.183% (slow) and 0.215% (fast). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 11,139 um^2 with 1,091 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI, both run on the R20 converter: the frequency at clk_ok misses the settling run's 1% at sf (1.36%), and the converter's start-up misses 5 us at six of the seven crossings, both in signoff/pending.
+The same run shows the points that the table does not. The untrimmed frequency at code 14 spans 1.5753 MHz (slow) to 2.4107 MHz (fast) over the thirty samples, and the trim search lands on codes 5 and 6 at fast, 15 to 17 at tt and 25 to 28 at slow. The running current of 4.98 uA includes the routed sequencer on transistors (it was 4.68 uA with the sequencer as RTL), and pd_current is unchanged by it (16.3 nA at fast). The model reads 2.0124, 1.5769 and 2.4848 MHz at code 16 against the circuit's 2.0155, 1.5870 and 2.5112 MHz at tt, slow and fast, both at the benches' 10 ns maximum step, which reads the ring's frequency low. The routed sequencer keeps 98.73 ns of setup slack and 2.31 ns of hold slack at ss_n40C_1v28, and 98.09 and 0.20 ns at ff_n40C_1v95, with a 5% derate. The jitter estimate is 0.203% (tt), 0.183% (slow) and 0.215% (fast). The drawn trim DAC covers 14,670 um^2 with 2,304 fF of wiring, and the drawn QFG ring 11,139 um^2 with 1,091 fF (signoff's area_um2 and wiring_fF). The long settling runs (doc/settling.rst) and the crossings (doc/crossings.rst) are make targets outside CI, both run on the R20 converter: the frequency at clk_ok misses the settling run's 1% at sf (1.36%), and the converter's start-up misses 5 us at six of the seven crossings, both in signoff/pending.
 
 ## Ports
 
